@@ -1,0 +1,25 @@
+* circulator with its clock, supply, pins and board ring
+
+.include ../spice/circulator.sp
+.include ring.sp
+
+.param fclk=1735.68meg edge=40p
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CLOCK
+vclkp clkp_source 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk-edge} {1/fclk})
+rclkp clkp_source clkp 50
+vclkn clkn_source 0 pulse({vdd} 0 0 {edge} {edge} {0.5/fclk-edge} {1/fclk})
+rclkn clkn_source clkn 50
+
+* PINS
+rdir dir_source dir 1k
+rtest test_source test 1k
+cdet det 0 10p
+cmode1 mode1 0 1p
+cmode0 mode0 0 1p
+
+xdut clkp clkn dir test vx rx det mode1 mode0 vdd 0 circulator
+xring vx tx ant rx ring

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. They worked concrete cases through it by arithmetic
+(nodal solves of the ring, a time-stepped ideal-switch bank, the PDK's Liberty and DRC
+decks). A second review of the plan later added cases 10 and 11. Each row below gives the
+failing case, its severity, what we changed, and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A bank of 256 MIM units of 30 x 30 um is 230,400 um², above the 174,800 um² that
+       the PDK's MIM.gR rule allows on a chip, so the drawn bank would fail DRC.
+     - serious
+     - 22 units a path (29.8 pF, 158,400 um² in all). Ron and finite-C loss are budgeted
+       on Tx to Ant, where the bank carries the full current.
+     - DRC of the drawn bank (pending until the layout exists); tx_ant_loss at every
+       corner in sparams_tx.
+   * - 2
+     - The planned CPU time came to 342 CPU-min, and its fallback (fewer mismatch samples)
+       would break the six locked samples.
+     - serious
+     - S-parameter runs settle for 50 ns and compare two windows; quiet runs 40 ns;
+       test_mode uses DWELL = 16.
+     - CPU time of each bench at typical, recorded in the README from the first full run.
+   * - 3
+     - The detector step was estimated as K·A² where a square-law detector answers the
+       mean square A²/2, and the reciprocal level is 46 mV peak rather than 57 mV. At
+       K = 10 V⁻¹ the step would sit on the 10 mV limit.
+     - serious
+     - K is defined against the mean square at the rx pin and must be at least 30 V⁻¹ at
+       every corner.
+     - detector bench (detector_gain, detector_block_step) and test_mode
+       (detector_step) at four corners.
+   * - 4
+     - A driver taper ten times too wide adds only about 4 mW, so a planted power fault
+       would still pass the 15 mW row.
+     - serious
+     - The planted circuit fault takes the detector's enable with the wrong polarity and
+       aims at the short detector bench.
+     - the detector_enable_polarity fault in signoff's faults check.
+   * - 5
+     - The reciprocal-to-clockwise step changes by only 3% between a 28 dB and a 15 dB
+       part, so the step cannot screen isolation.
+     - serious
+     - test_mode also reports screen = (R_cw - R_passive)/(R_reciprocal - R_passive),
+       held to 0.027 by an own row.
+     - screen and mode_sequence rows of test_mode at four corners.
+   * - 6
+     - Only the output set passed through the stagger select. A select delay of 124 to
+       216 ps is 14 to 31 degrees of stagger error and about 18 dB of isolation.
+     - serious
+     - Both sets pass through identical select cells, the input set's with every data
+       pin tied to pk.
+     - phase_gen bench: signed stagger error at the switch gates for each code, rows
+       stagger_skew and stagger_skew_typical.
+   * - 7
+     - The co-simulation shim writes 0 to every input at time zero without an edge, so a
+       test pin high from the start never resets test_ctrl.
+     - serious
+     - test is held low for the first 10 ns; the outputs are selected on the raw test
+       pin so they are defined from time zero.
+     - test_mode prints the start of each state and mode_errors (row mode_sequence).
+   * - 8
+     - With the input set at vx, p(k+2) circulates counter-clockwise, and 5 degrees of
+       stagger error costs up to 4.7 dB.
+     - minor
+     - Input set at rx and output set at vx, so p(k+2) is clockwise. The skew budget is
+       signed, 5 ps at typical.
+     - function_typical (sparams_tx circulation_db) and the phase_gen bench.
+   * - 9
+     - With test_ctrl co-simulated, the supply power leaves the controller out and i4
+       carries no controller load.
+     - minor
+     - The power figure says so until the controller is synthesised and simulated as
+       PDK standard cells.
+     - quiet.power_mw (pending until the gate-level controller exists).

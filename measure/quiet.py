@@ -1,0 +1,74 @@
+"""Clock feedthrough at Ant and supply power with no RF drive."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from . import phasor, waves
+
+HARMONICS = range(1, 9)  # 433.92 MHz to 3.47 GHz
+WINDOW_PERIODS = 2
+SETTLED_RELATIVE = 0.02
+SETTLED_FLOOR = 1e-5  # volts, -87 dBm, 42 dB under the feedthrough limit
+
+
+class UnsettledError(Exception):
+    pass
+
+
+def worst(values):
+    """(key, value) of the largest value."""
+    if not values:
+        raise ValueError("nothing to pick from")
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+def feedthrough(time, volts):
+    """{harmonic: dBm into 50 ohm} over the last window, checked against the window before it."""
+    last = time[-1] - WINDOW_PERIODS / phasor.F0
+    earlier = last - WINDOW_PERIODS / phasor.F0
+    found = {}
+    for harmonic in HARMONICS:
+        now = phasor.phasor(time, volts, last, WINDOW_PERIODS, harmonic)
+        before = phasor.phasor(time, volts, earlier, WINDOW_PERIODS, harmonic)
+        if abs(now - before) > SETTLED_RELATIVE * abs(now) + SETTLED_FLOOR:
+            raise UnsettledError(f"harmonic {harmonic} at Ant moved by {abs(now - before):.2e} V between the two windows")
+        found[harmonic] = phasor.dbm(now)
+    return found
+
+
+def power_mw(time, supply_volts, supply_amps):
+    """Mean power drawn from the supply over the last two windows, in mW."""
+    start = time[-1] - 2 * WINDOW_PERIODS / phasor.F0
+    if start < time[0]:
+        raise waves.WaveformError("the run is shorter than two windows")
+    inside = time >= start
+    watts = supply_volts[inside] * supply_amps[inside]
+    # ngspice gives the current into the source's positive node, so a load draws negative current
+    return -1e3 * float(trapezoid(watts, time[inside]) / (time[-1] - time[inside][0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.quiet")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        time, columns = waves.read(os.path.join(args.folder, "quiet.txt"), ["v(ant)", "v(vdd)", "i(vdd)"])
+        levels = feedthrough(time, columns["v(ant)"])
+        harmonic, level = worst(levels)
+        power = power_mw(time, columns["v(vdd)"], columns["i(vdd)"])
+    except (waves.WaveformError, UnsettledError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"feedthrough_dbm = {level:.2f}")
+    print(f"feedthrough_harmonic = {harmonic}")
+    print(f"power_mw = {power:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+"""Direct and image S-parameters at 433.92 MHz from a cosine drive and a sine drive.
+
+A port wave of the commutated network is b = S a + S' a* + b0, where b0 is the clock feedthrough
+at 433.92 MHz. One transient holds three parts: no drive (b0 is read over the last periods before
+the drive starts), a cosine drive, then a sine drive. Each drive is read over two successive windows
+at the end of its part, and the two solutions must agree. Waves are in volts referred to 50 ohm
+(a = Vs/2 at the driven port, b = V - Vs/2 there and b = V at a terminated port).
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+import skrf
+
+from . import phasor, waves
+
+PORTS = ("tx", "ant", "rx")
+QUIET_PERIODS = 2
+WINDOW_PERIODS = 2
+SETTLED_RELATIVE = 0.02
+SETTLED_FLOOR = 2e-4
+
+
+class UnsettledError(Exception):
+    pass
+
+
+def port_waves(time, columns, drive, start, periods):
+    """(a, {port: b}) over one window, for a drive at port drive fed from the node src."""
+    source = phasor.phasor(time, columns["v(src)"], start, periods)
+    b = {}
+    for port in PORTS:
+        volts = phasor.phasor(time, columns[f"v({port})"], start, periods)
+        b[port] = volts - source / 2 if port == drive else volts
+    return source / 2, b
+
+
+def parts(time, source):
+    """(quiet start, [first drive's two window starts], [second drive's two window starts]).
+
+    The second drive begins at the first whole period whose source phase differs from the first
+    drive's by more than 45 degrees.
+    """
+    on = phasor.drive_start(time, source)
+    period = 1 / phasor.F0
+    quiet = on - QUIET_PERIODS * period
+    reference = phasor.phasor(time, source, on + 2 * period, 1)
+    start, change = on + 3 * period, None
+    while start + period <= time[-1]:
+        if abs(np.angle(phasor.phasor(time, source, start, 1) / reference)) > np.pi / 4:
+            change = start
+            break
+        start += period
+    if quiet < time[0] or change is None:
+        raise waves.WaveformError("the run does not hold a quiet part and two drives of different phase")
+    span = WINDOW_PERIODS * period
+    first = [change - period - 2 * span, change - period - span]
+    second = [time[-1] - 2 * span, time[-1] - span]
+    if first[0] < on or second[0] < change:
+        raise waves.WaveformError("a drive is too short for two windows")
+    return quiet, first, second
+
+
+def solve(a1, b1, a2, b2):
+    """{port: (S, S')} from two drives a1 and a2, feedthrough already taken out."""
+    matrix = np.array([[a1, np.conj(a1)], [a2, np.conj(a2)]])
+    if abs(np.linalg.det(matrix)) < 1e-3 * abs(a1) * abs(a2):
+        raise ValueError("the two drives are not in quadrature, so direct and image terms cannot be separated")
+    return {port: tuple(np.linalg.solve(matrix, [b1[port], b2[port]])) for port in b1}
+
+
+def measure(time, columns, drive):
+    """{port: (S, S')} from one transient, checked for settling."""
+    quiet, first, second = parts(time, columns["v(src)"])
+    _, b0 = port_waves(time, columns, drive, quiet, QUIET_PERIODS)
+
+    def corrected(start):
+        a, b = port_waves(time, columns, drive, start, WINDOW_PERIODS)
+        return a, {port: b[port] - b0[port] for port in PORTS}
+
+    earlier, later = (solve(*corrected(one), *corrected(two)) for one, two in zip(first, second))
+    for port in PORTS:
+        for term in (0, 1):
+            change = abs(earlier[port][term] - later[port][term])
+            if change > SETTLED_RELATIVE * abs(later[port][term]) + SETTLED_FLOOR:
+                raise UnsettledError(f"S{'' if term == 0 else chr(39)} at {port} moved by {change:.2e} between the two windows")
+    return later
+
+
+def db(value):
+    return float(skrf.mathFunctions.complex_2_db(max(abs(value), 1e-12)))
+
+
+def figures(result, drive):
+    if drive == "tx":
+        direct, image = result["ant"]
+        return {"tx_ant_loss_db": -db(direct), "isolation_db": -db(result["rx"][0]),
+                "image_rejection_db": db(direct) - db(image), "circulation_db": db(direct) - db(result["rx"][0]),
+                "tx_return_loss_db": -db(result["tx"][0]), "rx_image_db": db(result["rx"][1])}
+    if drive == "ant":
+        return {"ant_rx_loss_db": -db(result["rx"][0]), "ant_tx_isolation_db": -db(result["tx"][0]),
+                "ant_return_loss_db": -db(result["ant"][0])}
+    raise ValueError(f"no figures for a drive at {drive}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.sparams")
+    parser.add_argument("--drive", choices=("tx", "ant"), required=True)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    names = ["v(src)"] + [f"v({port})" for port in PORTS]
+    try:
+        time, columns = waves.read(os.path.join(args.folder, "sparams.txt"), names)
+        result = measure(time, columns, args.drive)
+    except (waves.WaveformError, UnsettledError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(result, args.drive).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

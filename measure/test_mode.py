@@ -1,0 +1,92 @@
+"""Detector readings in each test-mode state, as the controller steps them."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import phasor, waves
+
+SEQUENCE = ("00", "11", "01", "10")  # passive, reciprocal, clockwise, counter-clockwise
+NAMES = dict(zip(SEQUENCE, ("passive", "reciprocal", "clockwise", "counter_clockwise")))
+READ_PERIODS = 4
+MARGIN_PERIODS = 1  # left before the next state begins
+GLITCH = 1e-9  # a code held for less is a transition, not a state
+
+
+def states(time, mode1, mode0, threshold, after):
+    """[(code, start, end)] of the mode code after the time after, glitches dropped."""
+    keep = time >= after
+    time, bits = time[keep], [(np.asarray(mode1)[keep] > threshold).astype(int), (np.asarray(mode0)[keep] > threshold).astype(int)]
+    codes = bits[0] * 2 + bits[1]
+    edges = np.flatnonzero(np.diff(codes)) + 1
+    starts, ends = np.r_[0, edges], np.r_[edges, len(codes) - 1]
+    found = []
+    for first, last in zip(starts, ends):
+        code = f"{codes[first] >> 1}{codes[first] & 1}"
+        if time[last] - time[first] < GLITCH:
+            continue
+        if found and found[-1][0] == code:
+            found[-1] = (code, found[-1][1], time[last])
+        else:
+            found.append((code, time[first], time[last]))
+    return found
+
+
+def mode_errors(found):
+    """States of the expected sequence that were missed or came in the wrong order."""
+    seen = [code for code, _, _ in found[:len(SEQUENCE)]]
+    return sum(1 for n, code in enumerate(SEQUENCE) if n >= len(seen) or seen[n] != code)
+
+
+def reading(time, values, end):
+    """Mean over whole periods ending a margin before end."""
+    start = end - (READ_PERIODS + MARGIN_PERIODS) / phasor.F0
+    grid, sampled = waves.resample(time, values, start, start + READ_PERIODS / phasor.F0, READ_PERIODS * phasor.POINTS)
+    return float(np.mean(sampled))
+
+
+def figures(time, columns, vdd):
+    test_high = time[np.argmax(columns["v(test)"] > vdd / 2)] if np.any(columns["v(test)"] > vdd / 2) else None
+    if test_high is None:
+        raise waves.WaveformError("test never rose")
+    found = states(time, columns["v(mode1)"], columns["v(mode0)"], vdd / 2, test_high)
+    result = {"mode_errors": mode_errors(found)}
+    complete = {code: end for code, _, end in found[:len(SEQUENCE)] if end < time[-1]}
+    if result["mode_errors"] or len(complete) < len(SEQUENCE):
+        return result, found
+    det = {code: reading(time, columns["v(det)"], end) for code, end in complete.items()}
+    rx = {code: abs(phasor.phasor(time, columns["v(rx)"], end - (READ_PERIODS + MARGIN_PERIODS) / phasor.F0, READ_PERIODS))
+          for code, end in complete.items()}
+    result["detector_step_mv"] = 1e3 * (det["11"] - det["01"])
+    result["reversal_db"] = 20 * np.log10(rx["10"] / rx["01"])
+    result["screen"] = (det["01"] - det["00"]) / (det["11"] - det["00"])
+    for code in SEQUENCE:
+        result[f"reading_{NAMES[code]}_mv"] = 1e3 * det[code]
+    return result, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.test_mode")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not np.isfinite(args.vdd):
+        print("error: no supply voltage given (SIGNOFF_VDD or --vdd)", file=sys.stderr)
+        return 1
+    try:
+        time, columns = waves.read(os.path.join(args.folder, "test_mode.txt"), ["v(test)", "v(mode1)", "v(mode0)", "v(det)", "v(rx)"])
+        result, found = figures(time, columns, args.vdd)
+    except waves.WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for code, start, end in found:
+        print(f"state {code} from {start * 1e9:.2f} ns to {end * 1e9:.2f} ns")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

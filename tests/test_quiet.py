@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from measure import quiet, waves
+from synthetic import F0, write
+
+
+def test_worst_in_both_orders():
+    assert quiet.worst({1: -80.0, 2: -50.0}) == (2, -50.0)
+    assert quiet.worst({2: -50.0, 1: -80.0}) == (2, -50.0)
+    assert quiet.worst({1: -50.0, 2: -80.0}) == (1, -50.0)
+    with pytest.raises(ValueError):
+        quiet.worst({})
+
+
+def feedthrough_run(path, drift=0.0):
+    time = np.arange(0, 40e-9, 2e-12)
+    # 1 mV peak at 433.92 MHz (-50 dBm) and 0.1 mV at the third harmonic (-70 dBm)
+    ant = 1e-3 * np.cos(2 * np.pi * F0 * time) * (1 + drift * time / time[-1]) + 1e-4 * np.sin(6 * np.pi * F0 * time)
+    supply = np.full_like(time, 1.2)
+    write(path, time, {"v(ant)": ant, "v(vdd)": supply, "i(vdd)": np.full_like(time, -5e-3)})
+
+
+def test_known_levels(tmp_path):
+    feedthrough_run(tmp_path / "quiet.txt")
+    time, columns = waves.read(tmp_path / "quiet.txt")
+    levels = quiet.feedthrough(time, columns["v(ant)"])
+    assert levels[1] == pytest.approx(-50.0, abs=0.05)
+    assert levels[3] == pytest.approx(-70.0, abs=0.05)
+    assert levels[2] < -120
+    assert quiet.power_mw(time, columns["v(vdd)"], columns["i(vdd)"]) == pytest.approx(6.0, rel=1e-6)
+
+
+def test_unsettled_fails(tmp_path):
+    feedthrough_run(tmp_path / "quiet.txt", drift=1.0)
+    time, columns = waves.read(tmp_path / "quiet.txt")
+    with pytest.raises(quiet.UnsettledError):
+        quiet.feedthrough(time, columns["v(ant)"])
+
+
+@pytest.mark.parametrize("text", [None, "time v(ant)\n", " time v(ant) v(vdd) i(vdd)\n 0 1 x 2\n"])
+def test_bad_file_fails(text, tmp_path):
+    if text is not None:
+        (tmp_path / "quiet.txt").write_text(text)
+    assert quiet.main(["--folder", str(tmp_path)]) == 1

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from measure import sparams, waves
+from synthetic import PORTS, port_run
+
+ZERO = {port: 0j for port in PORTS}
+CIRCULATOR = {"tx": 0j, "ant": -1j, "rx": 0j}
+RECIPROCAL = {"tx": 0.1 + 0j, "ant": 0.5 * np.exp(1j * 0.7), "rx": 0.5 * np.exp(-1j * 2.1)}
+
+
+def measured(folder, drive, direct, image, feedthrough, **options):
+    path = folder / "sparams.txt"
+    port_run(path, drive, direct, image, feedthrough, **options)
+    return sparams.measure(*waves.read(path), drive)
+
+
+def check(result, direct, image, tolerance=1e-3):
+    for port in PORTS:
+        assert abs(result[port][0] - direct[port]) < tolerance, port
+        assert abs(result[port][1] - image[port]) < tolerance, port
+
+
+def test_ideal_circulator(tmp_path):
+    result = measured(tmp_path, "tx", CIRCULATOR, ZERO, ZERO)
+    check(result, CIRCULATOR, ZERO)
+    figures = sparams.figures(result, "tx")
+    assert abs(figures["tx_ant_loss_db"]) < 0.01
+    assert figures["isolation_db"] > 60
+
+
+def test_reciprocal_with_image(tmp_path):
+    image = {"tx": 0j, "ant": 0.05j, "rx": -0.02 + 0j}
+    result = measured(tmp_path, "tx", RECIPROCAL, image, ZERO)
+    check(result, RECIPROCAL, image)
+    assert sparams.figures(result, "tx")["isolation_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_feedthrough_is_taken_out(tmp_path):
+    # direct 0.785 with an image 33 dB below and feedthrough of 0.018 opposing it
+    direct = {"tx": 0j, "ant": 0.785 + 0j, "rx": 0.03 + 0j}
+    image = {"tx": 0j, "ant": 0.785 * 10 ** (-33 / 20) + 0j, "rx": 0j}
+    feedthrough = {"tx": 0.004 + 0j, "ant": -0.018 + 0j, "rx": 0.01j}
+    result = measured(tmp_path, "tx", direct, image, feedthrough)
+    check(result, direct, image)
+    assert sparams.figures(result, "tx")["image_rejection_db"] == pytest.approx(33.0, abs=0.1)
+
+
+def test_swapped_quadrature_drives_give_the_same_answer(tmp_path):
+    image = {"tx": 0j, "ant": 0.05j, "rx": 0j}
+    check(measured(tmp_path, "tx", RECIPROCAL, image, ZERO, phases=(np.pi / 2, 0.0)), RECIPROCAL, image)
+
+
+def test_sign_and_factor_of_two(tmp_path):
+    direct = {"tx": 0j, "ant": -0.8 + 0j, "rx": 0j}
+    result = measured(tmp_path, "tx", direct, ZERO, ZERO)
+    assert result["ant"][0].real == pytest.approx(-0.8, abs=1e-3)
+
+
+def test_drive_at_ant(tmp_path):
+    direct = {"tx": 0.02 + 0j, "ant": 0.05 + 0j, "rx": 0.9j}
+    figures = sparams.figures(measured(tmp_path, "ant", direct, ZERO, ZERO), "ant")
+    assert figures["ant_rx_loss_db"] == pytest.approx(-20 * np.log10(0.9), abs=0.01)
+
+
+def test_drives_of_one_phase_fail(tmp_path):
+    with pytest.raises(waves.WaveformError):
+        measured(tmp_path, "tx", RECIPROCAL, ZERO, ZERO, phases=(0.3, 0.3))
+
+
+def test_drives_not_in_quadrature_fail():
+    with pytest.raises(ValueError):
+        sparams.solve(0.1 + 0j, {"tx": 0j}, -0.1 + 0j, {"tx": 0j})
+
+
+def test_unsettled_run_fails(tmp_path):
+    with pytest.raises(sparams.UnsettledError):
+        measured(tmp_path, "tx", RECIPROCAL, ZERO, ZERO, drift=0.5)
+
+
+@pytest.mark.parametrize("case", ["truncated", "garbled", "missing"])
+def test_bad_files_fail(case, tmp_path):
+    source = f"tests/cases/waves_{case}.txt"
+    if case != "missing":
+        (tmp_path / "sparams.txt").write_text(open(source).read())
+    assert sparams.main(["--drive", "tx", "--folder", str(tmp_path)]) == 1

@@ -23,3 +23,10 @@ cmode0 mode0 0 1p
 
 xdut clkp clkn dir test vx rx det mode1 mode0 vdd 0 circulator
 xring vx tx ant rx ring
+
+* DIVIDER START STATE
+* A divider with both latch sides equal is a valid operating point that a run can hold for
+* nanoseconds, so every divider starts from one consistent state (clk low, i8 high, q8 low).
+.ic v(xdut.xdiv8.m)={vdd} v(xdut.xdiv8.mb)=0 v(xdut.xdiv8.s)=0 v(xdut.xdiv8.sb)={vdd}
+.ic v(xdut.xdiv4.m)=0 v(xdut.xdiv4.mb)={vdd} v(xdut.xdiv4.s)=0 v(xdut.xdiv4.sb)={vdd}
+.ic v(xdut.xphase.dummy_m)={vdd} v(xdut.xphase.dummy_mb)=0 v(xdut.xphase.dummy_s)=0 v(xdut.xphase.dummy_sb)={vdd}

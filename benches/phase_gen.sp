@@ -11,7 +11,8 @@ Rclkp clkp_source clkp 50
 Rclkn clkn_source clkn 50
 
 * CONTROLS
-* Stagger 01, then 10, then 00, each held for 3.2 periods of i4.
+* Stagger 01, then 10, then 00, each held for 3.2 periods of i4. The post script reads the last two
+* periods of each.
 .param tper={4*tclk}
 .param t1={3.2*tper}
 .param t2={6.4*tper}

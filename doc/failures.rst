@@ -36,3 +36,46 @@ With reltol = 1e-4 the whole circulator ran at about 7.5 CPU-s per simulated ns,
 S-parameter corner took 17 CPU-min. With the default reltol the port waves at typical
 agreed with the tight run to within 0.1% (S21 0.848, S31 0.0187 in both), at about
 5 CPU-s per ns. The benches use the default with gear integration.
+
+Dividers started late
+---------------------
+
+A latch with both sides equal is a valid operating point, and without a start state the
+second divider began dividing about 7 ns late at typical. Every bench now starts the
+dividers (and the load replica in phase_gen) from one consistent state with ``.ic``.
+
+Pulse width moved with the stagger code
+---------------------------------------
+
+The first select cell was NAND2s into a NAND3, and the stack position of the selected
+branch changed the pulse width with the stagger (251 to 261 ps). Three parallel pass gates
+with decoded selects replaced it, so every stagger passes through an identical path.
+
+Even and odd phases of unequal width
+------------------------------------
+
+Each phase was first one NAND3 with the enable at the bottom of the stack. The enables
+switch one or two slots before the pulse, differently for even and odd phases, which
+changed the stack charge and the load on i8 against q8. Even and odd widths differed by
+4 ps at slow_hot. The phase gates are now pair gates followed by enable gates.
+
+q8 early against i8
+-------------------
+
+With no load of its own, q8 switched 4 to 5 ps before i8, which carries the second
+divider. A replica of div2 clocked by q8 and q8b now loads q8 equally, and the two agree
+within 0.03 ps.
+
+Non-overlap gap from sizing alone
+---------------------------------
+
+A weak pair-gate stack gave a 36 ps gap at typical but 84 ps at slow_hot (204 ps
+pulses). A 1.3 kOhm rppd resistor in each pair gate now sets most of the gap, because an
+RC delay moves less over corners than a weak stack. The gap is 22 to 30 ps at every
+corner.
+
+Phase nodes too heavily loaded
+------------------------------
+
+The first sizing had a fan-out near 7 at each phase node. At slow_hot the pulses never
+reached full swing and no switch closed. The cells were resized to a fan-out of about 3.

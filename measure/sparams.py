@@ -40,16 +40,16 @@ def port_waves(time, columns, drive, start, periods):
 def parts(time, source):
     """(quiet start, [first drive's two window starts], [second drive's two window starts]).
 
-    The second drive begins at the first whole period whose source phase differs from the first
-    drive's by more than 45 degrees.
+    The second drive begins at the first whole period whose source phase has left the first
+    drive's by more than half a degree.
     """
     on = phasor.drive_start(time, source)
     period = 1 / phasor.F0
     quiet = on - QUIET_PERIODS * period
     reference = phasor.phasor(time, source, on + 2 * period, 1)
-    start, change = on + 3 * period, None
+    start, change = on + 2 * period, None
     while start + period <= time[-1]:
-        if abs(np.angle(phasor.phasor(time, source, start, 1) / reference)) > np.pi / 4:
+        if abs(np.angle(phasor.phasor(time, source, start, 1) / reference)) > np.radians(0.5):
             change = start
             break
         start += period

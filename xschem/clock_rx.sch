@@ -11,18 +11,18 @@ C {opin.sym} -600 -1080 0 0 {name=p4 lab=clkb}
 C {iopin.sym} -600 -1040 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -1000 0 0 {name=p6 lab=vss}
 T {RECEIVERS} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mpclkp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mpclkp1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=clkp}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=clkp_n}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {2:1 for a threshold near vdd/2} 60 -210 0 0 0.2 0.2 {}
+T {3:2, threshold near vdd/2} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=Mnclkp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -80 0 0 {name=l5 lab=clkp}
 C {lab_pin.sym} 20 -110 0 1 {name=l6 lab=clkp_n}
 C {lab_pin.sym} 20 -50 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -80 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mpclkp2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mpclkp2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l9 lab=clkp_n}
 C {lab_pin.sym} 320 -230 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=clk}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 280 -80 0 0 {name=l13 lab=clkp_n}
 C {lab_pin.sym} 320 -110 0 1 {name=l14 lab=clk}
 C {lab_pin.sym} 320 -50 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -80 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mpclkn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mpclkn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l17 lab=clkn}
 C {lab_pin.sym} 920 -230 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 920 -170 0 1 {name=l19 lab=clkn_n}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 880 -80 0 0 {name=l21 lab=clkn}
 C {lab_pin.sym} 920 -110 0 1 {name=l22 lab=clkn_n}
 C {lab_pin.sym} 920 -50 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -80 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=Mpclkn2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=Mpclkn2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l25 lab=clkn_n}
 C {lab_pin.sym} 1220 -230 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1220 -170 0 1 {name=l27 lab=clkb}

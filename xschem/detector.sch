@@ -22,22 +22,22 @@ C {lab_pin.sym} 20 -850 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -880 0 1 {name=l8 lab=vss}
 T {drives only switch gates} 60 -890 0 0 0.2 0.2 {}
 T {BIAS} 500 -1100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1000 0 0 {name=Msw l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -1000 0 0 {name=Msw l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -1000 0 0 {name=l9 lab=enb}
 C {lab_pin.sym} 520 -1030 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 520 -970 0 1 {name=l11 lab=vb}
 C {lab_pin.sym} 520 -1000 0 1 {name=l12 lab=vdd}
-T {header for both bias branches, 16 mV drop} 560 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -820 0 0 {name=R0 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {header for both bias branches} 560 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -820 0 0 {name=R0 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -850 0 1 {name=l13 lab=vb}
 C {lab_pin.sym} 500 -790 0 1 {name=l14 lab=nb}
-T {83k, about 11 uA into M0} 560 -830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -680 0 0 {name=M0 l=0.26u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {42k, about 22 uA into M0} 560 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -680 0 0 {name=M0 l=0.26u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -680 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 520 -710 0 1 {name=l16 lab=nb}
 C {lab_pin.sym} 520 -650 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 520 -680 0 1 {name=l18 lab=vss}
-T {4:1 replica of M1, low impedance for Rb} 560 -690 0 0 0.2 0.2 {}
+T {8:1 replica of M1, 1.2k shunts the RF through Rb} 560 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -680 0 0 {name=Mpd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -680 0 0 {name=l19 lab=enb}
 C {lab_pin.sym} 820 -710 0 1 {name=l20 lab=nb}

@@ -87,6 +87,9 @@ let in_cap_on_ff = 1e15*(high_i_cos*high_v_sin - high_i_sin*high_v_cos)/(high_v_
 let in_cap_off_ff = 1e15*(off_i_cos*off_v_sin - off_i_sin*off_v_cos)/(off_v_cos^2 + off_v_sin^2)/w
 let i_on_ua = 1e6*high_supply
 let i_off_ua = 1e6*off_supply
+* settle_mv is the residual seven to eight periods after the drop. dwell_error_mv and
+* start_error_mv are the errors of a four-period reading that ends one period before the end
+* of a 16-period dwell, as test_mode reads it, after the drop and after en.
 let settle_mv = 1e3*(settle_out - low_out)
 let dwell_error_mv = 1e3*(dwell_out - low_out)
 let start_error_mv = 1e3*(start_out - high_out)

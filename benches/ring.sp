@@ -4,7 +4,7 @@
 * tx and ant carry two section ends. At vx and rx the board capacitor is the section end less the
 * chip's pad, ESD, switch and detector capacitance at typical (pin_cap bench, typical).
 .param ring_l=18.34n ring_c=7.336p
-.param ring_vx_chip=1.046p ring_rx_chip=1.089p
+.param ring_vx_chip=1.046p ring_rx_chip=1.088p
 .param ring_w={6.283185307*433.92meg}
 
 .subckt ring vx tx ant rx

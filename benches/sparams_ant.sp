@@ -9,7 +9,7 @@ sparams_ant: Ant drive at -10 dBm available, clockwise, cosine then sine drive
 * drives share one transient because the co-simulated controller cannot be restarted by reset.
 * Amplitude and phase move along raised-cosine ramps, so that the bank's slow mode (about 6 ns)
 * is hardly excited.
-.param amplitude=0.2 rf_start=28n quadrature=66n ramp=6n
+.param amplitude=0.2 rf_start=28n quadrature=80n ramp=6n
 bsource src 0 v={amplitude}*0.5*(1-cos(3.141592654*min(1,max(0,(time-{rf_start})/{ramp}))))
 + *cos(6.283185307*433.92e6*time-0.785398163*(1-cos(3.141592654*min(1,max(0,(time-{quadrature})/{ramp})))))
 rtx tx 0 50
@@ -25,6 +25,6 @@ save v(src) v(tx) v(ant) v(rx)
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-tran 5p 106n
+tran 5p 130n
 wrdata sparams.txt v(src) v(tx) v(ant) v(rx)
 .endc

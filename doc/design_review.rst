@@ -83,3 +83,26 @@ failing case, its severity, what we changed, and the test or run that now covers
      - The power figure says so until the controller is synthesised and simulated as
        PDK standard cells.
      - quiet.power_mw (pending until the gate-level controller exists).
+   * - 10
+     - The clock feedthrough also falls at 433.92 MHz, so a port wave is
+       b = S a + S' a* + b0. Two drives cannot separate three unknowns, and 0.71|b0| goes
+       into both S and S'. With 0.018 of feedthrough at Ant opposing a true image 33 dB
+       below a direct term of 0.785, the bench would report 44 dB and pass.
+     - serious
+     - Every S-parameter run first holds the drive off and reads b0 over the last two
+       periods before the drive starts, then subtracts it from the port waves of both
+       drives. This runs at every corner and in every mismatch sample, since it is part of
+       the bench.
+     - tests/test_sparams.py (the case above, recovered as 33.0 dB); sparams_tx and
+       sparams_ant.
+   * - 11
+     - The screen limit of 0.027 marks about 21.5 dB, not 20 dB, by the plan's levels (a
+       20.5 dB part gives 0.036 and is rejected). The clocked states also carry a detector
+       response from switch feedthrough and harmonics at rx that the passive reading does
+       not, and it adds to the screen.
+     - serious
+     - Open. A Tx-off reading in each clocked state must be subtracted, and the limit set
+       from test_mode runs with the bank degraded to about 20 dB, with parts either side
+       sorted correctly. The typical run shows the residue: R_clockwise - R_passive is
+       about 0.7 mV where 41 dB of isolation alone would give a few tens of uV.
+     - signoff/pending (screen_limit).

@@ -79,3 +79,51 @@ Phase nodes too heavily loaded
 
 The first sizing had a fan-out near 7 at each phase node. At slow_hot the pulses never
 reached full swing and no switch closed. The cells were resized to a fan-out of about 3.
+
+Detector bias rang after an RF step
+-----------------------------------
+
+One bias reference fed both the detector's core gate and its follower sink. The RF step
+on out coupled through the sink's gate-drain capacitance into the core bias, and out
+undershot by 8% with a 46 ns ring. The core and the sink now have references of their
+own.
+
+Detector gate bias recovered slowly
+-----------------------------------
+
+With about 100 kOhm from the bias to the gate (a 10 ns time constant), the gate's DC level
+moved by about 1 mV at each RF level change and took tens of ns to return. The resistor
+is now 5.6 kOhm, about 2 ns with the coupling capacitor.
+
+RF rectified in the bias diode
+------------------------------
+
+RF leaking through the gate resistor into the bias diode lowered the gate bias by up to
+3.6 mV and cut the gain. The diode is now an 8:1 replica of the detecting device, which
+lowers its impedance.
+
+Detector leakage with en low
+----------------------------
+
+An inner node floated at 0.15 V with en low, so the wide output follower leaked 0.4 to
+0.5 uA. A pull-down on that node holds it at vss.
+
+rhigh spread
+------------
+
+The ±25% corner spread of rhigh slowed the detector's settling at slow_cold and widened
+its current spread. Every detector resistor is rppd (±10%).
+
+Mirror headroom
+---------------
+
+Raising the gain resistor above 22 kOhm lifted the mirror output to 1.07 V and put its
+device into triode, so the gain fell instead of rising. The resistor stays at 22 kOhm.
+
+Slow detector start at slow_cold
+--------------------------------
+
+The first mirror (4/0.26 um) took about 5 ns to come up from off, and the first reading
+after en was 2.4 mV low. A 2/0.13 to 8/0.13 um mirror brought the error to 0.27 mV, at
+the cost of about 20% of the gain. The remaining error is still above the 0.1 mV
+steadiness target and stands on the pending list.

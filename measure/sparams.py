@@ -17,6 +17,9 @@ import skrf
 from . import phasor, waves
 
 PORTS = ("tx", "ant", "rx")
+# (port, 0 for S or 1 for S') of each term that a printed figure uses, for each driven port
+TERMS = {"tx": [("tx", 0), ("ant", 0), ("ant", 1), ("rx", 0), ("rx", 1)],
+         "ant": [("tx", 0), ("ant", 0), ("rx", 0)]}
 QUIET_PERIODS = 2
 WINDOW_PERIODS = 2
 SETTLED_RELATIVE = 0.02
@@ -40,25 +43,26 @@ def port_waves(time, columns, drive, start, periods):
 def parts(time, source):
     """(quiet start, [first drive's two window starts], [second drive's two window starts]).
 
-    The second drive begins at the first whole period whose source phase has left the first
+    The first drive is taken to be steady from the first whole period at the amplitude of the
+    last. The second drive begins at the first later period whose phase has left the first
     drive's by more than half a degree.
     """
     on = phasor.drive_start(time, source)
     period = 1 / phasor.F0
+    starts = on + period * np.arange(int((time[-1] - on) / period))
+    cycles = np.array([phasor.phasor(time, source, start, 1) for start in starts])
+    if len(cycles) < 2:
+        raise waves.WaveformError("the drive lasts less than two periods")
+    full = np.flatnonzero(np.abs(cycles) >= 0.999 * np.abs(cycles[-1]))[0]
+    moved = np.flatnonzero(np.abs(np.angle(cycles[full:] / cycles[full])) > np.radians(0.5))
     quiet = on - QUIET_PERIODS * period
-    reference = phasor.phasor(time, source, on + 2 * period, 1)
-    start, change = on + 2 * period, None
-    while start + period <= time[-1]:
-        if abs(np.angle(phasor.phasor(time, source, start, 1) / reference)) > np.radians(0.5):
-            change = start
-            break
-        start += period
-    if quiet < time[0] or change is None:
+    if quiet < time[0] or not len(moved):
         raise waves.WaveformError("the run does not hold a quiet part and two drives of different phase")
+    change = starts[full + moved[0]]
     span = WINDOW_PERIODS * period
     first = [change - period - 2 * span, change - period - span]
     second = [time[-1] - 2 * span, time[-1] - span]
-    if first[0] < on or second[0] < change:
+    if first[0] < starts[full] or second[0] < change:
         raise waves.WaveformError("a drive is too short for two windows")
     return quiet, first, second
 
@@ -81,11 +85,10 @@ def measure(time, columns, drive):
         return a, {port: b[port] - b0[port] for port in PORTS}
 
     earlier, later = (solve(*corrected(one), *corrected(two)) for one, two in zip(first, second))
-    for port in PORTS:
-        for term in (0, 1):
-            change = abs(earlier[port][term] - later[port][term])
-            if change > SETTLED_RELATIVE * abs(later[port][term]) + SETTLED_FLOOR:
-                raise UnsettledError(f"S{'' if term == 0 else chr(39)} at {port} moved by {change:.2e} between the two windows")
+    for port, term in TERMS[drive]:
+        change = abs(earlier[port][term] - later[port][term])
+        if change > SETTLED_RELATIVE * abs(later[port][term]) + SETTLED_FLOOR:
+            raise UnsettledError(f"S{'' if term == 0 else chr(39)} at {port} moved by {change:.2e} between the two windows")
     return later
 
 

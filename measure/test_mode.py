@@ -13,6 +13,7 @@ NAMES = dict(zip(SEQUENCE, ("passive", "reciprocal", "clockwise", "counter_clock
 READ_PERIODS = 4
 MARGIN_PERIODS = 1  # left before the next state begins
 GLITCH = 1e-9  # a code held for less is a transition, not a state
+LATENCY_PERIODS = 1  # the normal-mode code may stand this long after test rises
 
 
 def states(time, mode1, mode0, threshold, after):
@@ -52,6 +53,9 @@ def figures(time, columns, vdd):
     if test_high is None:
         raise waves.WaveformError("test never rose")
     found = states(time, columns["v(mode1)"], columns["v(mode0)"], vdd / 2, test_high)
+    # The controller takes test at its next clock, so the normal-mode code can stand briefly.
+    if found and found[0][0] != SEQUENCE[0] and found[0][2] - test_high < LATENCY_PERIODS / phasor.F0:
+        found = found[1:]
     result = {"mode_errors": mode_errors(found)}
     complete = {code: end for code, _, end in found[:len(SEQUENCE)] if end < time[-1]}
     if result["mode_errors"] or len(complete) < len(SEQUENCE):

@@ -8,13 +8,15 @@ VDD = 1.2
 DWELL = 16 / F0
 
 
-def sequence_run(path, codes=("00", "11", "01", "10", "00"), readings=(0.300, 0.330, 0.301, 0.340, 0.300)):
-    """test rises at 10 ns; each code holds for one dwell with its detector reading and an rx sine."""
+def sequence_run(path, codes=("00", "11", "01", "10", "00"), readings=(0.300, 0.330, 0.301, 0.340, 0.300), latency=1.2e-9):
+    """test rises at 10 ns, the normal-mode code 01 stands for latency, then each code holds for
+    one dwell with its detector reading and an rx sine."""
     time = np.arange(0, 10e-9 + 2e-9 + len(codes) * DWELL, 5e-12)
     mode1, mode0, det, rx = (np.zeros_like(time) for _ in range(4))
+    mode0[time < 10e-9 + latency] = VDD
     amplitude = {"00": 0.003, "11": 0.046, "01": 0.002, "10": 0.08}
     for n, code in enumerate(codes):
-        inside = (time >= 12e-9 + n * DWELL) & (time < 12e-9 + (n + 1) * DWELL)
+        inside = (time >= 10e-9 + latency + n * DWELL) & (time < 10e-9 + latency + (n + 1) * DWELL)
         mode1[inside] = VDD * int(code[0])
         mode0[inside] = VDD * int(code[1])
         det[inside] = readings[n]
@@ -53,3 +55,10 @@ def test_missing_file_fails(tmp_path):
     assert test_mode.main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
     (tmp_path / "test_mode.txt").write_text(open("tests/cases/waves_garbled.txt").read())
     assert test_mode.main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+def test_normal_code_standing_too_long_is_an_error(tmp_path, capsys):
+    sequence_run(tmp_path / "test_mode.txt", latency=5e-9)
+    assert test_mode.main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(printed["mode_errors"]) > 0

@@ -27,7 +27,7 @@ C {lab_pin.sym} 480 -1000 0 0 {name=l9 lab=enb}
 C {lab_pin.sym} 520 -1030 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 520 -970 0 1 {name=l11 lab=vb}
 C {lab_pin.sym} 520 -1000 0 1 {name=l12 lab=vdd}
-T {header for both bias branches} 560 -1010 0 0 0.2 0.2 {}
+T {header for both bias branches, about 10 mV drop} 560 -1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -820 0 0 {name=R0 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -850 0 1 {name=l13 lab=vb}
 C {lab_pin.sym} 500 -790 0 1 {name=l14 lab=nb}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 480 -680 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 520 -710 0 1 {name=l16 lab=nb}
 C {lab_pin.sym} 520 -650 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 520 -680 0 1 {name=l18 lab=vss}
-T {8:1 replica of M1, 1.2k shunts the RF through Rb} 560 -690 0 0 0.2 0.2 {}
+T {8:1 replica of M1, low impedance at nb} 560 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -680 0 0 {name=Mpd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -680 0 0 {name=l19 lab=enb}
 C {lab_pin.sym} 820 -710 0 1 {name=l20 lab=nb}
@@ -58,14 +58,14 @@ C {lab_pin.sym} 1380 -680 0 0 {name=l29 lab=enb}
 C {lab_pin.sym} 1420 -710 0 1 {name=l30 lab=ns}
 C {lab_pin.sym} 1420 -650 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1420 -680 0 1 {name=l32 lab=vss}
-T {rppd throughout: its corner spread is 10%, against 25% for rhigh} 500 -560 0 0 0.2 0.2 {}
-T {Separate references for the core and the sink: sharing one let out couple} 500 -530 0 0 0.2 0.2 {}
-T {through the sink's gate-drain capacitance into the core bias, and the step rang.} 500 -510 0 0 0.2 0.2 {}
+T {All resistors are rppd, whose corner spread is 10% against 25% for rhigh.} 500 -560 0 0 0.2 0.2 {}
+T {The core and the sink have separate references. With one shared, out coupled through} 500 -530 0 0 0.2 0.2 {}
+T {the sink's gate-drain capacitance into the core bias and rang after each RF step.} 500 -510 0 0 0.2 0.2 {}
 T {INPUT COUPLING} 0 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cc model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l33 lab=ng}
 C {lab_pin.sym} 0 -270 0 1 {name=l34 lab=rf}
-T {216 fF, about 6x the gate, bottom plate (c1) on rf} 60 -310 0 0 0.2 0.2 {}
+T {216 fF, about 4x the gate node, bottom plate (c1) on rf} 60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=Rb w=0.5e-6 l=10.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -190 0 1 {name=l35 lab=nb}
 C {lab_pin.sym} 0 -130 0 1 {name=l36 lab=ng}
@@ -78,18 +78,20 @@ C {lab_pin.sym} 580 -100 0 0 {name=l37 lab=ng}
 C {lab_pin.sym} 620 -130 0 1 {name=l38 lab=nd}
 C {lab_pin.sym} 620 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 -100 0 1 {name=l40 lab=vss}
-T {about 5 uA, weak inversion} 660 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M3 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16u holds about 4.5 uA in weak inversion} 660 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l41 lab=nd}
 C {lab_pin.sym} 620 -330 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 620 -270 0 1 {name=l43 lab=nd}
 C {lab_pin.sym} 620 -300 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M4 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 920 -330 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 920 -270 0 1 {name=l47 lab=v1}
 C {lab_pin.sym} 920 -300 0 1 {name=l48 lab=vdd}
-T {1:4 mirror, so out rises with RF power} 940 -340 0 0 0.2 0.2 {}
+T {1:4 mirror, so out rises with RF power} 940 -360 0 0 0.2 0.2 {}
+T {Short and narrow to keep nd light, because the mirror starts from off when en rises} 940 -340 0 0 0.2 0.2 {}
+T {and must settle within one dwell} 940 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l49 lab=v1}
 C {lab_pin.sym} 920 -130 0 1 {name=l50 lab=v1}
@@ -117,13 +119,13 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l63 lab=ns}
 C {lab_pin.sym} 1520 -130 0 1 {name=l64 lab=out}
 C {lab_pin.sym} 1520 -70 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1520 -100 0 1 {name=l66 lab=vss}
-T {about 230 uA} 1560 -110 0 0 0.2 0.2 {}
+T {about 250 uA, wide to stay saturated with out near 0.2 V} 1560 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=Mpo l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -100 0 0 {name=l67 lab=enb}
 C {lab_pin.sym} 1820 -130 0 1 {name=l68 lab=out}
 C {lab_pin.sym} 1820 -70 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1820 -100 0 1 {name=l70 lab=vss}
-T {Pull-downs hold nb, ns, v1 and out at vss while en is low.} 1500 20 0 0 0.2 0.2 {}
+T {Minimum-size pull-downs hold nb, ns, v1 and out at vss while en is low.} 1500 20 0 0 0.2 0.2 {}
 T {WIRE LOAD ESTIMATES} 0 250 0 0 0.4 0.4 {}
 C {capa.sym} 0 350 0 0 {name=Cwrf m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 320 0 1 {name=l71 lab=rf}

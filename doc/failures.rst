@@ -127,3 +127,12 @@ The first mirror (4/0.26 um) took about 5 ns to come up from off, and the first 
 after en was 2.4 mV low. A 2/0.13 to 8/0.13 um mirror brought the error to 0.27 mV, at
 the cost of about 20% of the gain. The remaining error is still above the 0.1 mV
 steadiness target and stands on the pending list.
+
+Normal-mode code counted as a test state
+----------------------------------------
+
+At slow_hot and slow_cold the clockwise code of normal mode stood for about 1.25 ns after
+test rose, until the controller took test at its next clock, and the test_mode post
+script counted it as the first state, so every state after it was out of order
+(mode_errors = 4). The script now lets the normal-mode code stand for up to one i4 period
+after test rises. A code that stands longer is still counted as an error.

@@ -33,8 +33,9 @@ SPICE, the controller co-simulated from its RTL), at -10 dBm drive. The bank is 
 yet, so no figure comes from an extracted layout. Each was made by
 `signoff sim signoff/circulator.toml BENCH --corner CORNER` on the tree of this commit
 (typical with `--samples 0`; the mismatch rows by the same command at typical with its six
-fixed seeds). The test_mode figures at the three other corners were recomputed from those
-runs' waveforms after a fix to the post script (see doc/failures.rst).
+fixed seeds). The whole `signoff run` of .ci/run on a clean clone of commit f0581b7 gave
+the same values for every row (verdict SIGNOFF OPEN, everything that failed on the pending
+list).
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -118,7 +119,8 @@ upper figures.
 | detector | | 12 s |
 | pin_cap | AC only | 5 s |
 
-The S-parameter benches cost most, because the bank's slowest mode settles with a time
+The whole of .ci/run (build, tests and `signoff run`) took 2068 s of wall time on 8 cores
+for commit f0581b7. The S-parameter benches cost most, because the bank's slowest mode settles with a time
 constant of about 6.5 ns and each of the two drives is read only after about five of them.
 
 ## Building and signing off

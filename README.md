@@ -120,8 +120,9 @@ upper figures.
 | pin_cap | AC only | 5 s |
 
 The whole of .ci/run (build, tests and `signoff run`) took 2068 s of wall time on 8 cores
-for commit f0581b7. The S-parameter benches cost most, because the bank's slowest mode settles with a time
-constant of about 6.5 ns and each of the two drives is read only after about five of them.
+for commit f0581b7. The S-parameter benches cost most, because the bank's slowest mode
+settles with a time constant of about 6.5 ns and each of the two drives is read only after
+about five of them.
 
 ## Building and signing off
 

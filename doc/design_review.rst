@@ -103,6 +103,7 @@ failing case, its severity, what we changed, and the test or run that now covers
      - serious
      - Open. A Tx-off reading in each clocked state must be subtracted, and the limit set
        from test_mode runs with the bank degraded to about 20 dB, with parts either side
-       sorted correctly. The typical run shows the residue: R_clockwise - R_passive is
-       about 0.7 mV where 41 dB of isolation alone would give a few tens of uV.
+       sorted correctly. The test_mode run at typical (schematic) shows the residue:
+       R_clockwise - R_passive is 0.83 mV where the 40.6 dB of isolation that sparams_tx
+       measures would give a few tens of uV, and screen is 0.0317 at slow_cold.
      - signoff/pending (screen_limit).

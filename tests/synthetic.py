@@ -34,4 +34,4 @@ def write(path, time, columns):
     with open(path, "w") as stream:
         stream.write(" ".join(["time", *names]) + "\n")
         for n, moment in enumerate(time):
-            stream.write(" ".join(f"{value:.10e}" for value in [moment, *(columns[name][n] for name in names)]) + "\n")
+            stream.write(" ".join(f"{value:.12e}" for value in [moment, *(columns[name][n] for name in names)]) + "\n")

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import phases
+from synthetic import write as synthetic_write
 
 CASES = "tests/cases"
 PERIOD = phases.PERIOD
@@ -64,11 +65,7 @@ def synthetic(width=262e-12, narrow=None, skews=None, order=None, current=-5e-3)
 
 
 def write(path, time, columns):
-    names = phases.COLUMNS
-    with open(path, "w") as stream:
-        stream.write(" ".join(["time"] + names) + "\n")
-        for n, t in enumerate(time):
-            stream.write(" ".join(f"{value:.12e}" for value in [t] + [columns[name][n] for name in names]) + "\n")
+    synthetic_write(path, time, {name: columns[name] for name in phases.COLUMNS})
 
 
 def test_known_widths_gaps_skews_and_power():

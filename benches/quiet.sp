@@ -1,4 +1,4 @@
-quiet: no RF drive, ports terminated, clockwise
+quiet: no RF drive, ports terminated, passive then clockwise
 
 .include chip.sp
 .include ../spice/test_ctrl_io.sp
@@ -9,14 +9,18 @@ rant ant 0 50
 rrx rx 0 50
 
 * PINS
+* test low resets the controller, high holds it passive (run low), and low again from
+* run_rise lets run rise into the clockwise state. The droop is read from the first rise of
+* test, so that both run edges fall inside it.
+.param passive_start=3n run_rise=13n
 vdir dir_source 0 0
-vtest test_source 0 0
+vtest test_source 0 pwl(0 0 {passive_start} 0 {passive_start+40p} {vdd} {run_rise} {vdd} {run_rise+40p} 0)
 
 .control
-save v(ant) v(vdd) i(vdd)
+save v(ant) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-tran 5p 37n
-wrdata quiet.txt v(ant) v(vdd) i(vdd)
+tran 10p 50n
+wrdata quiet.txt v(ant) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 .endc

@@ -25,6 +25,8 @@ save v(src) v(tx) v(ant) v(rx)
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-tran 5p 130n
+* A 10 ps step takes 40% fewer points than 5 ps and moved the isolation by 1.8 dB at 55 dB;
+* 25 ps took hardly fewer and moved it by 6 dB.
+tran 10p 130n
 wrdata sparams.txt v(src) v(tx) v(ant) v(rx)
 .endc

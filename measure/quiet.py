@@ -1,4 +1,4 @@
-"""Clock feedthrough at Ant and supply power with no RF drive."""
+"""Clock feedthrough at Ant, supply power and on-chip supply droop with no RF drive."""
 
 import argparse
 import os
@@ -52,21 +52,33 @@ def power_mw(time, supply_volts, supply_amps):
     return -1e3 * float(trapezoid(watts, time[inside]) / (time[-1] - time[inside][0]))
 
 
+def droop_mv(time, board_volts, die_vdd, die_vss, test):
+    """Largest fall of the die's supply below the board's, in mV, from the first rise of test on."""
+    high = test > 0.5 * np.max(board_volts)
+    if not np.any(high):
+        raise waves.WaveformError("test never rose, so the passive state and the rise of run are missing")
+    inside = time >= time[np.argmax(high)]
+    return 1e3 * float(np.max(board_volts[inside] - (die_vdd[inside] - die_vss[inside])))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.quiet")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        time, columns = waves.read(os.path.join(args.folder, "quiet.txt"), ["v(ant)", "v(vdd)", "i(vdd)"])
+        names = ["v(ant)", "v(vdd)", "v(vss)", "v(vdd_board)", "i(vdd)", "v(test)"]
+        time, columns = waves.read(os.path.join(args.folder, "quiet.txt"), names)
         levels = feedthrough(time, columns["v(ant)"])
         harmonic, level = worst(levels)
-        power = power_mw(time, columns["v(vdd)"], columns["i(vdd)"])
+        power = power_mw(time, columns["v(vdd_board)"], columns["i(vdd)"])
+        droop = droop_mv(time, columns["v(vdd_board)"], columns["v(vdd)"], columns["v(vss)"], columns["v(test)"])
     except (waves.WaveformError, UnsettledError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"feedthrough_dbm = {level:.2f}")
     print(f"feedthrough_harmonic = {harmonic}")
     print(f"power_mw = {power:.3f}")
+    print(f"droop_mv = {droop:.2f}")
     return 0
 
 

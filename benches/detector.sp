@@ -28,7 +28,7 @@ Cprobe out 0 10p
 Rprobe out 0 1meg
 
 .control
-tran 5p 142.9n
+tran 5p 316.5n
 
 * WINDOWS, WHOLE PERIODS
 let period = 1/433.92e6
@@ -47,6 +47,10 @@ let dwell_read = 49*period
 let dwell_read_stop = 53*period
 let low_start = 54*period
 let low_stop = 62*period
+let pass_read = 53*period
+let pass_read_stop = 57*period
+let late_read = 133*period
+let late_read_stop = 137*period
 
 * DFT TERMS
 let v_cos = v(rf)*cos(w*time)
@@ -77,6 +81,8 @@ meas tran low_v_sin integ v_sin from=$&low_start to=$&low_stop
 meas tran low_out avg v(out) from=$&low_start to=$&low_stop
 meas tran settle_out avg v(out) from=$&settle_start to=$&settle_stop
 meas tran dwell_out avg v(out) from=$&dwell_read to=$&dwell_read_stop
+meas tran pass_out avg v(out) from=$&pass_read to=$&pass_read_stop
+meas tran late_out avg v(out) from=$&late_read to=$&late_read_stop
 
 * FIGURES
 let high_peak = 2*sqrt(high_v_cos^2 + high_v_sin^2)/(high_stop - high_start)
@@ -93,6 +99,9 @@ let i_off_ua = 1e6*off_supply
 let settle_mv = 1e3*(settle_out - low_out)
 let dwell_error_mv = 1e3*(dwell_out - low_out)
 let start_error_mv = 1e3*(start_out - high_out)
-print gain_per_v2 step_mv in_cap_on_ff in_cap_off_ff i_on_ua i_off_ua settle_mv dwell_error_mv start_error_mv
+* pass_drift_mv is how far a reading moves between the clockwise dwells of the Tx-on and
+* Tx-off passes of test_mode (43 and 123 periods after en), with the same small input.
+let pass_drift_mv = 1e3*(pass_out - late_out)
+print gain_per_v2 step_mv in_cap_on_ff in_cap_off_ff i_on_ua i_off_ua settle_mv dwell_error_mv start_error_mv pass_drift_mv
 .endc
 .end

@@ -45,11 +45,20 @@ Xdrvout4 pout4 gout4 vdd 0 driver
 Xdrvout5 pout5 gout5 vdd 0 driver
 Xdrvout6 pout6 gout6 vdd 0 driver
 Xdrvout7 pout7 gout7 vdd 0 driver
-Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd 0 bank
+Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd 0 0 bank
 
 * RING TERMINATION
 Rvx vx 0 50
 Rrx rx 0 50
+
+* SWITCH THRESHOLD
+* A replica of one bank switch, swept alone before the transient. Its threshold at this corner is
+* the gate voltage for 100 nA per square with 50 mV across it, and the gates are read 0.1 V below.
+.param switch_w=150u switch_l=0.13u
+.csparam switch_squares={switch_w/switch_l}
+Vreplica_gate replica_gate 0 0
+Vreplica_drain replica_drain 0 0.05
+Xreplica replica_drain replica_gate 0 0 sg13_lv_nmos w={switch_w} l={switch_l} ng=30
 
 * DIVIDER START STATE
 * A divider with both latch sides equal is a valid operating point, and the run can stay near it for
@@ -59,9 +68,13 @@ Rrx rx 0 50
 .ic v(xphase.dummy_m)={vdd} v(xphase.dummy_mb)=0 v(xphase.dummy_s)=0 v(xphase.dummy_sb)={vdd}
 
 .control
-tran 5p 22.13n
 set wr_singlescale
 set wr_vecnames
+dc vreplica_gate 0 1 2m
+let per_square = -i(vreplica_drain) / switch_squares
+wrdata switch.txt per_square
+
+tran 5p 22.13n
 wrdata gates.txt v(xbank.swin0) v(xbank.swin1) v(xbank.swin2) v(xbank.swin3) v(xbank.swin4) v(xbank.swin5)
 + v(xbank.swin6) v(xbank.swin7) v(xbank.swout0) v(xbank.swout1) v(xbank.swout2) v(xbank.swout3) v(xbank.swout4)
 + v(xbank.swout5) v(xbank.swout6) v(xbank.swout7) v(stagger1) v(stagger0) v(vdd) i(vdd)

@@ -9,7 +9,7 @@ sparams_tx: Tx drive at -10 dBm available, clockwise, cosine then sine drive
 * drives share one transient because the co-simulated controller cannot be restarted by reset.
 * Amplitude and phase move along raised-cosine ramps, so that the bank's slow mode (about 6 ns)
 * is hardly excited.
-.param amplitude=0.2 rf_start=28n quadrature=80n ramp=6n
+.param amplitude=0.2 rf_start=37n quadrature=89n ramp=6n
 bsource src 0 v={amplitude}*0.5*(1-cos(3.141592654*min(1,max(0,(time-{rf_start})/{ramp}))))
 + *cos(6.283185307*433.92e6*time-0.785398163*(1-cos(3.141592654*min(1,max(0,(time-{quadrature})/{ramp})))))
 rtx src tx 50
@@ -27,6 +27,6 @@ set wr_vecnames
 set xtrtol=7
 * A 10 ps step takes 40% fewer points than 5 ps and moved the isolation by 1.8 dB at 55 dB;
 * 25 ps took hardly fewer and moved it by 6 dB.
-tran 10p 130n
+tran 10p 139n
 wrdata sparams.txt v(src) v(tx) v(ant) v(rx)
 .endc

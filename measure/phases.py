@@ -16,6 +16,11 @@ CONTROLS = ["v(stagger1)", "v(stagger0)"]
 SUPPLY = ["v(vdd)", "i(vdd)"]
 COLUMNS = INPUTS + OUTPUTS + CONTROLS + SUPPLY
 
+# switch threshold: gate voltage for 100 nA per square (W/L) at 50 mV drain to source
+THRESHOLD_CURRENT = 100e-9
+BELOW_THRESHOLD = 0.1  # the gates are read this far under the threshold
+SWEEP = ["per_square"]
+
 # stagger code (stagger1, stagger0): name and output set offset in slots
 STAGGERS = {(0, 1): ("cw", 2), (1, 0): ("ccw", 6), (0, 0): ("rec", 0)}
 
@@ -87,12 +92,26 @@ def check_period(found, path):
         raise MeasureError(f"{path} does not pulse once every {PERIOD * 1e9:.4f} ns")
 
 
-def analyse(time, columns):
+def threshold(gate, per_square):
+    """Gate voltage at which the swept replica switch first reaches THRESHOLD_CURRENT per square."""
+    above = np.flatnonzero(per_square >= THRESHOLD_CURRENT)
+    if not above.size or above[0] == 0:
+        raise MeasureError(f"the replica switch does not cross {THRESHOLD_CURRENT * 1e9:.0f} nA per square inside the sweep")
+    low, high = above[0] - 1, above[0]
+    if per_square[low] <= 0:
+        raise MeasureError("the replica switch current is not positive below its threshold")
+    # log-linear, because the crossing lies near weak inversion
+    share = np.log(THRESHOLD_CURRENT / per_square[low]) / np.log(per_square[high] / per_square[low])
+    return float(gate[low] + share * (gate[high] - gate[low]))
+
+
+def analyse(time, columns, level):
     vdd = float(np.median(columns["v(vdd)"]))
-    level = vdd / 2
+    if not 0 < level < vdd:
+        raise MeasureError(f"the reading level {level:.3f} V lies outside the supply")
     widths, spacings, power = [], [], []
     skews = {}
-    for name, offset, start, stop in segments(time, columns["v(stagger1)"], columns["v(stagger0)"], level):
+    for name, offset, start, stop in segments(time, columns["v(stagger1)"], columns["v(stagger0)"], vdd / 2):
         if stop - WINDOW < start + SETTLE:
             raise MeasureError(f"stagger {name} lasts {(stop - start) * 1e9:.2f} ns, too short to settle and measure")
         window = (stop - WINDOW, stop)
@@ -137,8 +156,11 @@ def main():
         print("phases: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        gate, sweep = waves.read(os.path.join(folder, "switch.txt"), SWEEP)
+        switch_threshold = threshold(gate, sweep["per_square"])
+        level = switch_threshold - BELOW_THRESHOLD
         time, columns = waves.read(os.path.join(folder, "gates.txt"), COLUMNS)
-        figures = analyse(time, columns)
+        figures = {"switch_threshold_v": switch_threshold, "level_v": level, **analyse(time, columns, level)}
     except (waves.WaveformError, MeasureError) as error:
         print(f"phases: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from . import waves
 
 F0 = 433.92e6
 POINTS = 1024  # per period
-HARMONICS = 8  # fitted together, up to 3.47 GHz
+HARMONICS = 32  # fitted together, up to 13.9 GHz, because rx carries the switching at 16 x 433.92 MHz
 TREND = 2  # polynomial order fitted alongside
 
 

@@ -1,9 +1,9 @@
 """Direct and image S-parameters at 433.92 MHz from a cosine drive and a sine drive.
 
 A port wave of the commutated network is b = S a + S' a* + b0, where b0 is the clock feedthrough
-at 433.92 MHz. One transient holds three parts: no drive (b0 is read over the last periods before
-the drive starts), a cosine drive, then a sine drive. Each drive is read over two successive windows
-at the end of its part, and the two solutions must agree. Waves are in volts referred to 50 ohm
+at 433.92 MHz. One transient holds three parts: no drive, a cosine drive, then a sine drive. Each
+part is read over two successive windows at its end (b0 over the last periods before the drive
+leaves zero), and the two readings must agree. Waves are in volts referred to 50 ohm
 (a = Vs/2 at the driven port, b = V - Vs/2 there and b = V at a terminated port).
 """
 
@@ -24,6 +24,7 @@ QUIET_PERIODS = 2
 WINDOW_PERIODS = 2
 SETTLED_RELATIVE = 0.02
 SETTLED_FLOOR = 2e-4
+QUIET_FRACTION = 1e-6  # of the drive's peak, where the quiet part ends
 
 
 class UnsettledError(Exception):
@@ -41,7 +42,7 @@ def port_waves(time, columns, drive, start, periods):
 
 
 def parts(time, source):
-    """(quiet start, [first drive's two window starts], [second drive's two window starts]).
+    """([two quiet window starts], [first drive's two window starts], [second drive's two window starts]).
 
     The first drive is taken to be steady from the first whole period at the amplitude of the
     last. The second drive begins at the first later period whose phase has left the first
@@ -55,9 +56,12 @@ def parts(time, source):
         raise waves.WaveformError("the drive lasts less than two periods")
     full = np.flatnonzero(np.abs(cycles) >= 0.999 * np.abs(cycles[-1]))[0]
     moved = np.flatnonzero(np.abs(np.angle(cycles[full:] / cycles[full])) > np.radians(0.5))
-    quiet = on - QUIET_PERIODS * period
-    if quiet < time[0] or not len(moved):
-        raise waves.WaveformError("the run does not hold a quiet part and two drives of different phase")
+    # The quiet windows end where the drive first leaves zero at all, not at the on time above,
+    # because a ramped drive is already 1% up there.
+    silent = phasor.drive_start(time, source, QUIET_FRACTION)
+    quiet = [silent - 2 * QUIET_PERIODS * period, silent - QUIET_PERIODS * period]
+    if quiet[0] < time[0] or not len(moved):
+        raise waves.WaveformError("the run does not hold two quiet windows and two drives of different phase")
     change = starts[full + moved[0]]
     span = WINDOW_PERIODS * period
     first = [change - period - 2 * span, change - period - span]
@@ -78,7 +82,14 @@ def solve(a1, b1, a2, b2):
 def measure(time, columns, drive):
     """{port: (S, S')} from one transient, checked for settling."""
     quiet, first, second = parts(time, columns["v(src)"])
-    _, b0 = port_waves(time, columns, drive, quiet, QUIET_PERIODS)
+    before, b0 = (port_waves(time, columns, drive, start, QUIET_PERIODS)[1] for start in quiet)
+    a_full = port_waves(time, columns, drive, first[1], WINDOW_PERIODS)[0]
+
+    # b0 enters every S as b0 / a, so its floor is the drives' floor taken to volts
+    for port in PORTS:
+        change = abs(b0[port] - before[port])
+        if change > SETTLED_RELATIVE * abs(b0[port]) + SETTLED_FLOOR * abs(a_full):
+            raise UnsettledError(f"the feedthrough b0 at {port} moved by {change:.2e} V between the two quiet windows")
 
     def corrected(start):
         a, b = port_waves(time, columns, drive, start, WINDOW_PERIODS)

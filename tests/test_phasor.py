@@ -26,7 +26,7 @@ def test_windows_and_harmonics_are_checked():
     with pytest.raises(ValueError):
         phasor.phasor(time, np.zeros_like(time), 1e-9, 1.5)
     with pytest.raises(ValueError):
-        phasor.phasor(time, np.zeros_like(time), 1e-9, 1, 9)
+        phasor.phasor(time, np.zeros_like(time), 1e-9, 1, phasor.HARMONICS + 1)
 
 
 def test_dbm():

@@ -2,11 +2,13 @@ import numpy as np
 import pytest
 
 from measure import sparams, waves
-from synthetic import PORTS, port_run
+from synthetic import F0, PORTS, port_run
 
 ZERO = {port: 0j for port in PORTS}
 CIRCULATOR = {"tx": 0j, "ant": -1j, "rx": 0j}
 RECIPROCAL = {"tx": 0.1 + 0j, "ant": 0.5 * np.exp(1j * 0.7), "rx": 0.5 * np.exp(-1j * 2.1)}
+FEEDTHROUGH = {"tx": 0.004 + 0j, "ant": -0.018 + 0j, "rx": 0.01j}
+PERIOD = 1 / F0
 
 
 def measured(folder, drive, direct, image, feedthrough, **options):
@@ -76,6 +78,62 @@ def test_drives_not_in_quadrature_fail():
 def test_unsettled_run_fails(tmp_path):
     with pytest.raises(sparams.UnsettledError):
         measured(tmp_path, "tx", RECIPROCAL, ZERO, ZERO, drift=0.5)
+
+
+# SETTLING
+def test_settling_drives_are_read_once_settled(tmp_path):
+    # 1.5 ns settling after each drive change; a window started at the change would be off by about 0.1
+    image = {"tx": 0j, "ant": 0.05j, "rx": -0.02 + 0j}
+    result = measured(tmp_path, "tx", RECIPROCAL, image, FEEDTHROUGH, time_constant=1.5e-9)
+    check(result, RECIPROCAL, image)
+
+
+def test_drives_that_settle_too_slowly_fail(tmp_path):
+    with pytest.raises(sparams.UnsettledError, match="between the two windows"):
+        measured(tmp_path, "tx", RECIPROCAL, ZERO, FEEDTHROUGH, time_constant=4e-9)
+
+
+def test_start_up_transient_is_left_out_of_b0(tmp_path):
+    # 50 mV of start-up transient, gone before the quiet windows open at 10.8 ns
+    startup = {port: (0.05 + 0.02j, 0.8e-9) for port in PORTS}
+    result = measured(tmp_path, "tx", RECIPROCAL, ZERO, FEEDTHROUGH, start=20e-9, startup=startup)
+    check(result, RECIPROCAL, ZERO)
+
+
+def test_unsettled_b0_fails(tmp_path):
+    # the drives are settled, so only the quiet windows can see this
+    startup = {"ant": (0.05, 4e-9)}
+    with pytest.raises(sparams.UnsettledError, match="feedthrough"):
+        measured(tmp_path, "tx", RECIPROCAL, ZERO, FEEDTHROUGH, startup=startup)
+
+
+@pytest.mark.parametrize("late", [0.01j, 0j])
+@pytest.mark.parametrize("share, fails", [(0.5, False), (1.5, True)])
+def test_b0_change_at_the_limit(tmp_path, late, share, fails):
+    # b0 at rx steps between the two quiet windows by a share of the allowed 2% of b0 plus 2e-4 of a
+    start = 12e-9
+    change = share * (sparams.SETTLED_RELATIVE * abs(late) + sparams.SETTLED_FLOOR * 0.1)
+    feedthrough = dict(FEEDTHROUGH, rx=[(0.0, late - change), (start - sparams.QUIET_PERIODS * PERIOD, late)])
+    if fails:
+        with pytest.raises(sparams.UnsettledError, match="feedthrough b0 at rx"):
+            measured(tmp_path, "tx", RECIPROCAL, ZERO, feedthrough, start=start)
+    else:
+        # tight enough to see b0 taken from the earlier window
+        result = measured(tmp_path, "tx", RECIPROCAL, ZERO, feedthrough, start=start)
+        check(result, RECIPROCAL, ZERO, tolerance=0.2 * change / 0.1)
+
+
+def test_quiet_windows_end_where_a_ramped_drive_begins(tmp_path):
+    # a drive ramped over 6 ns is 1% up 0.4 ns in; b0 read up to that point would take in part of it
+    path = tmp_path / "sparams.txt"
+    port_run(path, "tx", RECIPROCAL, ZERO, ZERO)
+    time, columns = waves.read(path)
+    ramp = np.clip((time - 12e-9) / 6e-9, 0, 1)
+    envelope = 0.5 * (1 - np.cos(np.pi * ramp))
+    for name in columns:
+        columns[name] = columns[name] * envelope
+    quiet = sparams.parts(time, columns["v(src)"])[0]
+    assert quiet[1] + sparams.QUIET_PERIODS * PERIOD == pytest.approx(12e-9, abs=10e-12)
 
 
 @pytest.mark.parametrize("case", ["truncated", "garbled", "missing"])

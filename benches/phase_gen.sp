@@ -1,7 +1,10 @@
 phase_gen and driver chain at the switch gates, three staggers
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+.include package.sp
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss gnd_bank package
+Xdecap vdd vss decap
 
 * CLOCK 1735.68 MHz
 .param tclk=576.1431p
@@ -12,40 +15,41 @@ Rclkn clkn_source clkn 50
 
 * CONTROLS
 * Stagger 01, then 10, then 00, each held for 3.2 periods of i4. The post script reads the last two
-* periods of each.
+* periods of each. Stagger 01 is held 3.2 periods longer, because the package and the decoupling
+* ring at about 220 MHz for some 10 ns after the clocks start.
 .param tper={4*tclk}
-.param t1={3.2*tper}
-.param t2={6.4*tper}
+.param t1={6.4*tper}
+.param t2={9.6*tper}
 Vrun run_source 0 pwl(0 {vdd})
 Vs1 s1_source 0 pwl(0 0 {t1} 0 {t1+40p} {vdd} {t2} {vdd} {t2+40p} 0)
 Vs0 s0_source 0 pwl(0 {vdd} {t1} {vdd} {t1+40p} 0)
-Xbufrun run run_source vdd 0 sg13g2_buf_2
-Xbufs1 stagger1 s1_source vdd 0 sg13g2_buf_2
-Xbufs0 stagger0 s0_source vdd 0 sg13g2_buf_2
+Xbufrun run run_source vdd vss sg13g2_buf_2
+Xbufs1 stagger1 s1_source vdd vss sg13g2_buf_2
+Xbufs0 stagger0 s0_source vdd vss sg13g2_buf_2
 
 * CHAIN
-Xclock clkp clkn clk clkb vdd 0 clock_rx
-Xdiv8 clk clkb i8 i8b q8 q8b vdd 0 div2
-Xdiv4 i8 i8b i4 i4b q4 q4b vdd 0 div2
+Xclock clkp clkn clk clkb vdd vss clock_rx
+Xdiv8 clk clkb i8 i8b q8 q8b vdd vss div2
+Xdiv4 i8 i8b i4 i4b q4 q4b vdd vss div2
 Xphase i8 i8b q8 q8b i4 i4b q4 q4b run stagger1 stagger0
-+ pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 pout0 pout1 pout2 pout3 pout4 pout5 pout6 pout7 vdd 0 phase_gen
-Xdrvin0 pin0 gin0 vdd 0 driver
-Xdrvin1 pin1 gin1 vdd 0 driver
-Xdrvin2 pin2 gin2 vdd 0 driver
-Xdrvin3 pin3 gin3 vdd 0 driver
-Xdrvin4 pin4 gin4 vdd 0 driver
-Xdrvin5 pin5 gin5 vdd 0 driver
-Xdrvin6 pin6 gin6 vdd 0 driver
-Xdrvin7 pin7 gin7 vdd 0 driver
-Xdrvout0 pout0 gout0 vdd 0 driver
-Xdrvout1 pout1 gout1 vdd 0 driver
-Xdrvout2 pout2 gout2 vdd 0 driver
-Xdrvout3 pout3 gout3 vdd 0 driver
-Xdrvout4 pout4 gout4 vdd 0 driver
-Xdrvout5 pout5 gout5 vdd 0 driver
-Xdrvout6 pout6 gout6 vdd 0 driver
-Xdrvout7 pout7 gout7 vdd 0 driver
-Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd 0 0 bank
++ pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 pout0 pout1 pout2 pout3 pout4 pout5 pout6 pout7 vdd vss phase_gen
+Xdrvin0 pin0 gin0 vdd vss driver
+Xdrvin1 pin1 gin1 vdd vss driver
+Xdrvin2 pin2 gin2 vdd vss driver
+Xdrvin3 pin3 gin3 vdd vss driver
+Xdrvin4 pin4 gin4 vdd vss driver
+Xdrvin5 pin5 gin5 vdd vss driver
+Xdrvin6 pin6 gin6 vdd vss driver
+Xdrvin7 pin7 gin7 vdd vss driver
+Xdrvout0 pout0 gout0 vdd vss driver
+Xdrvout1 pout1 gout1 vdd vss driver
+Xdrvout2 pout2 gout2 vdd vss driver
+Xdrvout3 pout3 gout3 vdd vss driver
+Xdrvout4 pout4 gout4 vdd vss driver
+Xdrvout5 pout5 gout5 vdd vss driver
+Xdrvout6 pout6 gout6 vdd vss driver
+Xdrvout7 pout7 gout7 vdd vss driver
+Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss gnd_bank bank
 
 * RING TERMINATION
 Rvx vx 0 50
@@ -74,10 +78,10 @@ dc vreplica_gate 0 1 2m
 let per_square = -i(vreplica_drain) / switch_squares
 wrdata switch.txt per_square
 
-tran 5p 22.13n
+tran 5p 29.5n
 wrdata gates.txt v(xbank.swin0) v(xbank.swin1) v(xbank.swin2) v(xbank.swin3) v(xbank.swin4) v(xbank.swin5)
 + v(xbank.swin6) v(xbank.swin7) v(xbank.swout0) v(xbank.swout1) v(xbank.swout2) v(xbank.swout3) v(xbank.swout4)
-+ v(xbank.swout5) v(xbank.swout6) v(xbank.swout7) v(stagger1) v(stagger0) v(vdd) i(vdd)
++ v(xbank.swout5) v(xbank.swout6) v(xbank.swout7) v(stagger1) v(stagger0) v(vdd_board) i(vdd)
 .endc
 
 .end

@@ -9,11 +9,12 @@ PERIOD = 4 / 1735.68e6  # i4, 433.92 MHz
 SLOT = PERIOD / 8
 WINDOW = 2 * PERIOD
 SETTLE = PERIOD
+GLITCH = 100e-12  # a stagger code held for less is the buffers' skew at a change
 
 INPUTS = [f"v(xbank.swin{k})" for k in range(8)]
 OUTPUTS = [f"v(xbank.swout{k})" for k in range(8)]
 CONTROLS = ["v(stagger1)", "v(stagger0)"]
-SUPPLY = ["v(vdd)", "i(vdd)"]
+SUPPLY = ["v(vdd_board)", "i(vdd)"]
 COLUMNS = INPUTS + OUTPUTS + CONTROLS + SUPPLY
 
 # switch threshold: gate voltage for 100 nA per square (W/L) at 50 mV drain to source
@@ -65,7 +66,7 @@ def segments(time, stagger1, stagger0, level):
     found = []
     for first, last in zip(starts, stops):
         code = (int(codes[first]) >> 1, int(codes[first]) & 1)
-        if code in STAGGERS:
+        if code in STAGGERS and time[last] - time[first] >= GLITCH:
             name, offset = STAGGERS[code]
             found.append((name, offset, time[first], time[last]))
     names = [segment[0] for segment in found]
@@ -106,7 +107,7 @@ def threshold(gate, per_square):
 
 
 def analyse(time, columns, level):
-    vdd = float(np.median(columns["v(vdd)"]))
+    vdd = float(np.median(columns["v(vdd_board)"]))
     if not 0 < level < vdd:
         raise MeasureError(f"the reading level {level:.3f} V lies outside the supply")
     widths, spacings, power = [], [], []
@@ -133,7 +134,7 @@ def analyse(time, columns, level):
                 errors.append(wrap(delay[np.argmin(np.abs(delay))]))
         skews[name] = errors[int(np.argmax(np.abs(errors)))]
         inside = (time >= window[0]) & (time <= window[1])
-        supply = -columns["v(vdd)"][inside] * columns["i(vdd)"][inside]
+        supply = -columns["v(vdd_board)"][inside] * columns["i(vdd)"][inside]
         power.append(np.trapezoid(supply, time[inside]) / (time[inside][-1] - time[inside][0]))
     worst = max(skews.values(), key=abs)
     return {

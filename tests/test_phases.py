@@ -68,7 +68,7 @@ def synthetic(width=262e-12, narrow=None, skews=None, order=None, current=-5e-3,
         waves[name] = (np.array(times), np.array(values))
     grid = np.unique(np.round(np.concatenate([times for times, _ in waves.values()]), 17))
     columns = {name: np.interp(grid, times, values) for name, (times, values) in waves.items()}
-    columns["v(vdd)"] = np.full(grid.size, VDD)
+    columns["v(vdd_board)"] = np.full(grid.size, VDD)
     columns["i(vdd)"] = current(grid) if callable(current) else np.full(grid.size, current)
     return grid, columns
 
@@ -257,3 +257,21 @@ def test_power_is_averaged_over_settled_windows():
 
     figures = phases.analyse(*synthetic(current=current), VDD / 2)
     assert figures["power_mw"] == pytest.approx(VDD * 5, rel=1e-3)
+
+
+def test_stagger_glitch_at_a_change_is_not_a_segment():
+    # 01 to 10 with stagger0 falling 30 ps before stagger1 rises shows 00 for 30 ps
+    time = np.arange(0, 10e-9, 5e-12)
+    stagger0 = np.where(time < 4e-9, VDD, 0.0)
+    stagger1 = np.where((time >= 4.03e-9) & (time < 8e-9), VDD, 0.0)
+    found = phases.segments(time, stagger1, stagger0, VDD / 2)
+    assert [segment[0] for segment in found] == ["cw", "ccw", "rec"]
+    assert found[2][2] == pytest.approx(8e-9, abs=6e-12)
+
+
+def test_stagger_held_past_the_glitch_time_counts():
+    time = np.arange(0, 10e-9, 5e-12)
+    stagger0 = np.where(time < 4e-9, VDD, 0.0)
+    stagger1 = np.where((time >= 4.3e-9) & (time < 8e-9), VDD, 0.0)
+    with pytest.raises(phases.MeasureError):
+        phases.segments(time, stagger1, stagger0, VDD / 2)

@@ -125,8 +125,10 @@ Slow detector start at slow_cold
 
 The first mirror (4/0.26 um) took about 5 ns to come up from off, and the first reading
 after en was 2.4 mV low. A 2/0.13 to 8/0.13 um mirror brought the error to 0.27 mV, at
-the cost of about 20% of the gain. The remaining error is still above the 0.1 mV
-steadiness target and stands on the pending list.
+the cost of about 20% of the gain. The remaining error was above the 0.1 mV steadiness
+target. With the Tx-off readings of the two-pass test mode the first reading after en is
+no longer used, and the readings that the screen compares move by at most 0.3 uV between
+the passes (detector bench, pass_drift_mv, four corners).
 
 Normal-mode code counted as a test state
 ----------------------------------------
@@ -136,3 +138,56 @@ test rose, until the controller took test at its next clock, and the test_mode p
 script counted it as the first state, so every state after it was out of order
 (mode_errors = 4). The script now lets the normal-mode code stand for up to one i4 period
 after test rises. A code that stands longer is still counted as an error.
+
+Phases overlapped when read at the switch threshold
+---------------------------------------------------
+
+The pulse widths and gaps were read at vdd/2. The switch-gate edges take about 45 ps, so
+at the switch's threshold less 0.1 V each pulse is 21 to 27 ps wider, and the first phase
+generator overlapped at typical (gap -2.4 ps) and nearly at slow_hot (2.9 ps). The
+phase_gen bench now finds the threshold from a replica switch at each corner, and the pair
+gates were re-centred with a 6 um stack and an rsil resistor in series with the rppd.
+
+Longer rppd alone widened the corner spread
+-------------------------------------------
+
+Lengthening only the pair gates' rppd narrowed the pulses at slow_cold 2.8 times faster
+than at typical (187 ps against 260 ps), because the weak 3 um stack and the pair
+inverter's PMOS trip point slow down most at ss and -40 C. A stronger stack evened out the
+process corners, and the rsil in series, whose resistance rises 0.31 %/K, cancels most of
+the remaining difference between hot and cold.
+
+Package resonance skewed the first stagger
+------------------------------------------
+
+With the package model, the die supply rang at about 220 MHz for some 10 ns after the
+clocks started, and the phase_gen bench read a stagger error of -4.6 ps at typical in
+its first stagger (against 0.01 ps with an ideal supply). The damped part of the
+decoupling was doubled to 508 pF behind its 1.3 ohm, which halves the peak supply
+impedance (Q about 2.5), and the first stagger is held 3.2 periods longer before it is
+read.
+
+Stagger glitch counted as a state
+---------------------------------
+
+Through the package the two stagger buffers switch a few tens of ps apart, so a 01 to 10
+change showed 00 briefly and the phase_gen post script found the reciprocal stagger
+twice. A code held for less than 100 ps is now taken as a change, not a stagger.
+
+Isolation moved with the time step
+----------------------------------
+
+A 25 ps maximum step in sparams_tx took hardly fewer points than 10 ps (15,700 against
+17,100) and moved the isolation at typical by 6 dB (55.7 dB at 5 ps, 53.9 dB at 10 ps,
+49.9 dB at 25 ps), with the losses within 0.015 dB. The S-parameter benches, quiet and
+test_mode use 10 ps, which takes 40% fewer points than 5 ps.
+
+Feedthrough b0 not settled, and the 16th harmonic in the fit
+--------------------------------------------------------------
+
+With the b0 reading checked over two windows like the drives, b0 at tx and rx still
+moved by 0.9 of the allowance at 28 ns, because the bank's slow mode (about 6.5 ns) was
+still decaying from the clock start. rx also carries about 17 mV at 16 x 433.92 MHz, which
+the fit of harmonics 1 to 8 did not hold and which leaked into the fundamental through
+the trend terms (isolation 51.2 dB against 48.3 dB with 32 harmonics). The drives now
+start at 37 ns and the fit holds 32 harmonics.

@@ -5,7 +5,7 @@ export PDK PDK_ROOT
 SHELL := /bin/bash
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := clock_rx div2 phase_gen driver bank detector
+CELLS := clock_rx div2 phase_gen driver bank detector decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON := build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 .PHONY: all netlists cosim venv test signoff clean
 .DELETE_ON_ERROR:
 
-all: venv netlists cosim
+all: venv netlists cosim layout extracted
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -25,6 +25,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 include mk/cosim.mk
+include mk/crossed.mk
+include mk/calibration.mk
+include mk/layout.mk
 
 cosim: $(COSIM_PRODUCTS)
 

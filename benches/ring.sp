@@ -2,9 +2,9 @@
 
 * lambda/4 section: L = 50/(2 pi f) = 18.34 nH with Q 30, C = 1/(2 pi f 50) = 7.336 pF with Q 200 at each end.
 * tx and ant carry two section ends. At vx and rx the board capacitor is the section end less the
-* chip's pad, ESD, switch and detector capacitance at typical (pin_cap bench, typical).
+* chip's pad, ESD, switch and detector capacitance with the extracted bank at typical (pin_cap bench).
 .param ring_l=18.34n ring_c=7.336p
-.param ring_vx_chip=1.046p ring_rx_chip=1.088p
+.param ring_vx_chip=1.270p ring_rx_chip=1.312p
 .param ring_w={6.283185307*433.92meg}
 
 .subckt ring vx tx ant rx

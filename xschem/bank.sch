@@ -28,7 +28,6 @@ C {iopin.sym} -600 0 0 0 {name=p21 lab=gnd_bank}
 T {LAST DRIVER STAGES} 0 -1000 0 0 0.4 0.4 {}
 T {SWITCHES} 0 -200 0 0 0.4 0.4 {}
 T {CAPACITORS} 0 500 0 0 0.4 0.4 {}
-T {WIRE LOAD ESTIMATES} 0 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Mpin0 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -900 0 0 {name=l1 lab=gin0}
 C {lab_pin.sym} 20 -930 0 1 {name=l2 lab=vdd}
@@ -301,85 +300,3 @@ C {lab_pin.sym} 1800 630 0 0 {name=l206 lab=gnd_bank}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C7[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l207 lab=path7}
 C {lab_pin.sym} 2100 630 0 0 {name=l208 lab=gnd_bank}
-C {capa.sym} 0 1100 0 0 {name=Cwp0 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1070 0 0 {name=l209 lab=path0}
-C {lab_pin.sym} 0 1130 0 0 {name=l210 lab=vss}
-T {top plate route} 30 1090 0 0 0.2 0.2 {}
-C {capa.sym} 300 1100 0 0 {name=Cwp1 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1070 0 0 {name=l211 lab=path1}
-C {lab_pin.sym} 300 1130 0 0 {name=l212 lab=vss}
-C {capa.sym} 600 1100 0 0 {name=Cwp2 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1070 0 0 {name=l213 lab=path2}
-C {lab_pin.sym} 600 1130 0 0 {name=l214 lab=vss}
-C {capa.sym} 900 1100 0 0 {name=Cwp3 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1070 0 0 {name=l215 lab=path3}
-C {lab_pin.sym} 900 1130 0 0 {name=l216 lab=vss}
-C {capa.sym} 1200 1100 0 0 {name=Cwp4 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1070 0 0 {name=l217 lab=path4}
-C {lab_pin.sym} 1200 1130 0 0 {name=l218 lab=vss}
-C {capa.sym} 1500 1100 0 0 {name=Cwp5 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 1070 0 0 {name=l219 lab=path5}
-C {lab_pin.sym} 1500 1130 0 0 {name=l220 lab=vss}
-C {capa.sym} 1800 1100 0 0 {name=Cwp6 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1070 0 0 {name=l221 lab=path6}
-C {lab_pin.sym} 1800 1130 0 0 {name=l222 lab=vss}
-C {capa.sym} 2100 1100 0 0 {name=Cwp7 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 1070 0 0 {name=l223 lab=path7}
-C {lab_pin.sym} 2100 1130 0 0 {name=l224 lab=vss}
-C {capa.sym} 0 1250 0 0 {name=Cwgin0 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1220 0 0 {name=l225 lab=swin0}
-C {lab_pin.sym} 0 1280 0 0 {name=l226 lab=vss}
-T {gate route} 30 1240 0 0 0.2 0.2 {}
-C {capa.sym} 300 1250 0 0 {name=Cwgin1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1220 0 0 {name=l227 lab=swin1}
-C {lab_pin.sym} 300 1280 0 0 {name=l228 lab=vss}
-C {capa.sym} 600 1250 0 0 {name=Cwgin2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1220 0 0 {name=l229 lab=swin2}
-C {lab_pin.sym} 600 1280 0 0 {name=l230 lab=vss}
-C {capa.sym} 900 1250 0 0 {name=Cwgin3 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1220 0 0 {name=l231 lab=swin3}
-C {lab_pin.sym} 900 1280 0 0 {name=l232 lab=vss}
-C {capa.sym} 1200 1250 0 0 {name=Cwgin4 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1220 0 0 {name=l233 lab=swin4}
-C {lab_pin.sym} 1200 1280 0 0 {name=l234 lab=vss}
-C {capa.sym} 1500 1250 0 0 {name=Cwgin5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 1220 0 0 {name=l235 lab=swin5}
-C {lab_pin.sym} 1500 1280 0 0 {name=l236 lab=vss}
-C {capa.sym} 1800 1250 0 0 {name=Cwgin6 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1220 0 0 {name=l237 lab=swin6}
-C {lab_pin.sym} 1800 1280 0 0 {name=l238 lab=vss}
-C {capa.sym} 2100 1250 0 0 {name=Cwgin7 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 1220 0 0 {name=l239 lab=swin7}
-C {lab_pin.sym} 2100 1280 0 0 {name=l240 lab=vss}
-C {capa.sym} 2500 1250 0 0 {name=Cwgout0 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 1220 0 0 {name=l241 lab=swout0}
-C {lab_pin.sym} 2500 1280 0 0 {name=l242 lab=vss}
-C {capa.sym} 2800 1250 0 0 {name=Cwgout1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1220 0 0 {name=l243 lab=swout1}
-C {lab_pin.sym} 2800 1280 0 0 {name=l244 lab=vss}
-C {capa.sym} 3100 1250 0 0 {name=Cwgout2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3100 1220 0 0 {name=l245 lab=swout2}
-C {lab_pin.sym} 3100 1280 0 0 {name=l246 lab=vss}
-C {capa.sym} 3400 1250 0 0 {name=Cwgout3 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3400 1220 0 0 {name=l247 lab=swout3}
-C {lab_pin.sym} 3400 1280 0 0 {name=l248 lab=vss}
-C {capa.sym} 3700 1250 0 0 {name=Cwgout4 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3700 1220 0 0 {name=l249 lab=swout4}
-C {lab_pin.sym} 3700 1280 0 0 {name=l250 lab=vss}
-C {capa.sym} 4000 1250 0 0 {name=Cwgout5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 1220 0 0 {name=l251 lab=swout5}
-C {lab_pin.sym} 4000 1280 0 0 {name=l252 lab=vss}
-C {capa.sym} 4300 1250 0 0 {name=Cwgout6 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4300 1220 0 0 {name=l253 lab=swout6}
-C {lab_pin.sym} 4300 1280 0 0 {name=l254 lab=vss}
-C {capa.sym} 4600 1250 0 0 {name=Cwgout7 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4600 1220 0 0 {name=l255 lab=swout7}
-C {lab_pin.sym} 4600 1280 0 0 {name=l256 lab=vss}
-C {capa.sym} 0 1400 0 0 {name=Cwrx m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1370 0 0 {name=l257 lab=rx}
-C {lab_pin.sym} 0 1430 0 0 {name=l258 lab=vss}
-T {rx bus along the array} 30 1390 0 0 0.2 0.2 {}
-C {capa.sym} 300 1400 0 0 {name=Cwvx m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1370 0 0 {name=l259 lab=vx}
-C {lab_pin.sym} 300 1430 0 0 {name=l260 lab=vss}
-T {vx bus along the array} 330 1390 0 0 0.2 0.2 {}

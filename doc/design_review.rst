@@ -101,9 +101,118 @@ failing case, its severity, what we changed, and the test or run that now covers
        response from switch feedthrough and harmonics at rx that the passive reading does
        not, and it adds to the screen.
      - serious
-     - Open. A Tx-off reading in each clocked state must be subtracted, and the limit set
-       from test_mode runs with the bank degraded to about 20 dB, with parts either side
-       sorted correctly. The test_mode run at typical (schematic) shows the residue:
-       R_clockwise - R_passive is 0.83 mV where the 40.6 dB of isolation that sparams_tx
-       measures would give a few tens of uV, and screen is 0.0317 at slow_cold.
+     - A Tx-off reading of each clocked state is now subtracted (cases 16 and 17). The
+       limit of 0.027 was set from the plan's levels, not from a calibration, and is still
+       open (case 18).
      - signoff/pending (screen_limit).
+
+Review of the first circuit
+===========================
+
+After the first circuit met every binding row on the schematic, the landed design and a
+revision of the plan were read again for ordinary operation, for limits and mode changes,
+and for budgets and the honesty of the figures, with short single benches where a case
+needed proof. The cases below are numbered on from the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - The first clean-clone CI took about 208 CPU-min, and Magic extracts every finger
+       as a device, which would double the assembly's simulation time. On a 2-core
+       machine CI would overrun its 120 minutes.
+     - serious
+     - The S-parameter benches, quiet and test_mode step at 10 ps (40% fewer points than
+       5 ps). The extracted bank is our own merged netlist, each transistor back as one
+       device of ng fingers with every capacitance that Magic extracts. Samples and
+       settling checks are as before.
+     - CPU tally of the final clean-clone CI in the README; an overrun stands in
+       signoff/pending.
+   * - 13
+     - Pulse width, gap and skew were read at vdd/2, although the switch conducts from its
+       threshold, which is 0.25 V lower at fast_cold. Read there, the first phase
+       generator overlapped.
+     - serious
+     - The phase_gen bench finds the switch threshold from a replica at each corner and
+       reads every gate at the threshold less 0.1 V. The pair gates were re-centred
+       (design failures, "Phases overlapped when read at the switch threshold").
+     - phase_gen rows at four corners.
+   * - 14
+     - vdd and vss were ideal at the die, with no decoupling, while the drivers draw
+       about 25 mA peaks at 3.47 GHz and the bottom plates return the RF current
+       through vss.
+     - serious
+     - The benches feed the die through a package model (bond wires to vdd, down-bonds to
+       vss and to a ground pin of the bank's own). The decap cell holds 254 pF directly
+       and 508 pF behind 1.3 ohm, which damps the package resonance near 200 MHz.
+     - every bench through benches/chip.sp and the phase_gen bench; supply_droop in quiet
+       at four corners.
+   * - 15
+     - About 2.7 mA of Tx current returns through the bottom plates in the clockwise
+       state. Through a bond shared with the detector's reference it would put a
+       Tx-coherent voltage under the detector that the Tx-off reading cannot remove.
+     - serious
+     - The bottom plates have their own pin, gnd_bank, with four down-bonds and no
+       substrate tap. The detector's reference is vss, which carries no bank current.
+     - screen calibration runs (doc/screen_calibration.rst).
+   * - 16
+     - The passive reading was taken as the detector's offset, but the off switches at vx
+       conduct on a fast part at 85 C and move the passive level.
+     - moderate
+     - The offset of each clocked state is its own Tx-off reading:
+       screen = (R_cw - R0_cw)/(R_reciprocal - R0_reciprocal).
+     - test_mode at four corners; test_mode at the crossed corner fast_hot_low.
+   * - 17
+     - A Tx-off reading gated into half of a 16-cycle dwell keeps a residue of the
+       previous state as large as a 20 dB part's signal.
+     - serious
+     - test_mode runs the sequence twice in one transient, the first pass with the Tx
+       drive on and the second with it off, each reading 11 periods into its dwell. The
+       run ends once the last Tx-off reading is taken.
+     - test_mode; tests/test_test_mode.py (readings with exponential settling).
+   * - 18
+     - Setting the screen limit by moving a ring component shifts the reciprocal level,
+       which chip faults do not.
+     - serious
+     - Open. Parts degraded on the chip are patches in tests/calibration, run by
+       ``make screen-calibration``. No single path, switch or last stage took the
+       isolation below 40 dB, and parts degraded in every path reached only 22.9 to
+       32.8 dB, so no 19 dB or 21 dB part exists yet. The two-pass screen also has a
+       floor of about 0.03 from the N-path sidebands at rx (design failures, "Screen
+       floor from the N-path sidebands").
+     - doc/screen_calibration.rst; signoff/pending (screen, screen_limit).
+   * - 19
+     - Merging fingers into m = 30 keeps the kit's threshold and mobility mismatch but
+       not its per-instance w and l draws.
+     - moderate
+     - The merged netlist gives each transistor back as one device with its ng, as the
+       schematic does, so both draw w and l once per transistor.
+     - six-sample comparison of the schematic and the extracted bank in the README.
+   * - 20
+     - b0 was read once with no settling check, and the synthetic test waveforms were
+       flat in each state.
+     - moderate
+     - b0 is read over two windows that must agree, from 37 ns of quiet, and the fit holds
+       32 harmonics. The synthetic waveforms settle exponentially after each change and
+       carry a start-up transient.
+     - tests/test_sparams.py, tests/test_phases.py, tests/test_test_mode.py.
+   * - 21
+     - The stagger rows ran without mismatch, so the skew they reported was only the
+       symmetry of identical cells.
+     - moderate
+     - The phase_gen rows also run in the six samples. They miss there (width spread up
+       to 25 ps, skew up to 8 ps), from the 867.84 MHz divider's quadrature and duty
+       errors and the drivers' mismatch.
+     - phase_gen with samples; signoff/pending.
+   * - 22
+     - The dividers' toggle margin of 1.3 times at the slow corners has no bench.
+     - moderate
+     - Open. A div2 bench at 2.26 GHz at slow_hot and slow_cold with its real load is not
+       written yet.
+     - signoff/pending (divider_margin).

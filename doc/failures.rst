@@ -191,3 +191,59 @@ still decaying from the clock start. rx also carries about 17 mV at 16 x 433.92 
 the fit of harmonics 1 to 8 did not hold and which leaked into the fundamental through
 the trend terms (isolation 51.2 dB against 48.3 dB with 32 harmonics). The drives now
 start at 37 ns and the fit holds 32 harmonics.
+
+Screen floor from the N-path sidebands
+--------------------------------------
+
+The first two-pass test_mode run at typical (schematic bank, 55 dB of isolation in
+sparams_tx) read a screen of 0.032, which implies 21.6 dB. In the clockwise state the Tx
+drive leaves 3.7 mV at 7 x 433.92 MHz and 3.2 mV at 9 x 433.92 MHz at rx, the commutation's
+sidebands of the Tx current, and the detector squares them. They vanish with the Tx drive
+off, so R0 cannot remove them. The detector bench with those two tones added moved its
+reading by 0.89 mV, about half of the 1.75 mV that the clockwise reading gained. A 3.3 kOhm
+series resistor at the detector's input, meant as a 1 GHz low-pass, halved the gain K
+(59 to 30 at typical, 42 to 20 at slow_hot), because the input is resistive at 433.92 MHz
+through the 5.6 kOhm bias resistor, so it was taken out again. The floor stays, and the
+screen limit stays open.
+
+Single parts could not be degraded to 20 dB
+-------------------------------------------
+
+For the screen calibration, one path keeping 1 of its 22 MIM units, one switch of 15 um
+and one output-set last stage loaded with 1 to 2.7 pF all left the isolation at 43.7 to
+52.7 dB. A dead path pushes the ring towards its passive state (about 29 dB) and not
+below it. Degrading every path reached 22.9 to 32.8 dB at best. No 19 dB or 21 dB part
+exists yet, so the limit could not be set.
+
+MIM ground plane too wide
+-------------------------
+
+A solid Metal5 plane under the array's bottom plates broke the slit rule (Slt.c.M5) where
+it ran more than 30 um wide outside the MIM. The dummies are 29 um plates, and Metal5
+fills only the gaps between units, leaving on 20 um straps.
+
+Layout rule faults at the switch
+--------------------------------
+
+The gate bar started 0.1 um past the generator's gate-contact tabs and left a notch
+(M2.b), TopMetal1 enclosed TopVia1 too little in the stacked via bands (TV1.d), and the
+switch's vss tab came 0.19 um from the rx stack (M4.b). The bar now starts at the last
+tab's edge, every metal grows 0.45 um around its contacts, and the tab moved out 0.5 um.
+
+Drain and source fingers side by side
+-------------------------------------
+
+The switch's drain and source Metal3 fingers first ran side by side along the whole strip
+and coupled rx to the path by 75 fF a switch. Each finger now covers only its own half of
+the strip, which brings it to 45 fF.
+
+Extracted bank lost 20 dB of isolation
+--------------------------------------
+
+On the same tree at typical, sparams_tx gave 48.2 dB of isolation with the schematic bank
+and 28.5 dB with the extracted one. Runs with one class of Magic's capacitors removed at a
+time point at the coupling into vss: without the 2.2 pF from the bottom plates to the
+substrate the isolation came back to 34.3 dB, and without the 263 fF from each path to
+vss to 33.7 dB. Path-to-path and path-to-pin coupling moved it by under 1 dB. The bottom
+plates must not tap the substrate, which would short gnd_bank to vss, so this is open and
+stands in signoff/pending.

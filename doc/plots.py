@@ -1,8 +1,8 @@
-"""Datasheet plots from the typical runs of signoff sim.
+"""Datasheet plots from the typical runs of a signoff run of the circulator.
 
 Usage: build/venv/bin/python doc/plots.py RUNS
-where RUNS is the folder that holds circulator.sim.BENCH/spec/BENCH/typical for phase_gen,
-sparams_tx and test_mode (build/signoff by default).
+where RUNS is the folder that holds BENCH/typical for phase_gen, sparams_tx and test_mode
+(build/signoff/circulator/spec by default).
 """
 
 import os
@@ -21,7 +21,7 @@ PERIOD = 1 / phasor.F0
 
 
 def run(runs, bench, name):
-    return waves.read(os.path.join(runs, f"circulator.sim.{bench}", "spec", bench, "typical", name))
+    return waves.read(os.path.join(runs, bench, "typical", name))
 
 
 def phases(runs, out):
@@ -37,7 +37,7 @@ def phases(runs, out):
         axis.set_ylabel("input set" if side == "swin" else "output set")
         axis.set_yticks([])
     axes[1].set_xlabel("time (ns)")
-    figure.suptitle("Switch gates at typical, clockwise code, phase_gen bench (schematic)")
+    figure.suptitle("Switch gates at typical, clockwise code, phase_gen bench (extracted bank)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -52,7 +52,7 @@ def ports(runs, out):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("port voltage (mV)")
     axis.legend(loc="upper right")
-    axis.set_title("Tx drive at -10 dBm, clockwise, typical, sparams_tx bench (schematic)")
+    axis.set_title("Tx drive at -10 dBm, clockwise, typical, sparams_tx bench (extracted bank)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -67,13 +67,13 @@ def test_mode(runs, out):
     axes[1].set_yticks([0, 1, 2, 3], ["00", "01", "10", "11"])
     axes[1].set_ylabel("mode")
     axes[1].set_xlabel("time (ns)")
-    figure.suptitle("Test mode at typical, Tx at -10 dBm, DWELL = 16, test_mode bench (schematic)")
+    figure.suptitle("Test mode at typical, DWELL = 16, Tx at -10 dBm then off, test_mode bench (extracted bank)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
 if __name__ == "__main__":
-    runs = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+    runs = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/circulator/spec"
     here = os.path.dirname(os.path.abspath(__file__))
     phases(runs, os.path.join(here, "phases.png"))
     ports(runs, os.path.join(here, "ports.png"))

@@ -7,7 +7,9 @@ the output set clocked a quarter period (two of eight phases) after the input se
 433.92 MHz the bank then acts as a gyrator, and it closes a lumped 3λ/4 ring of three
 C-L-C sections on the board. Rx sits beside the bank, where a Tx drive cancels, so the
 switches see almost no Tx swing. Flipping the stagger reverses circulation, and a test
-mode lets a production tester screen the isolation with a DC reading.
+mode lets a production tester screen the isolation with DC readings. The bank is drawn
+(layout/bank.tcl, doc/layout.rst), and its bottom plates return the RF current through a
+ground pin of their own.
 
 ```
  clkp,clkn 1735.68 MHz
@@ -21,48 +23,80 @@ mode lets a production tester screen the isolation with a DC reading.
                  v                                         v
              detector <-- rx                        16 x driver --> bank (16 last stages,
                  |                                                    16 switches, 8 x 29.8 pF)
-                det                                                  vx            rx
-                                                                      |             |
- board ring:   vx --L1-- tx --L2-- ant --L3-- rx      (shunt C at every node)
+                det                                                  vx     rx     gnd_bank
+                                                                      |      |      |
+ board ring:   vx --L1-- tx --L2-- ant --L3-- rx   (shunt C at every node)   down-bonds
+ decap (762 pF) between vdd and vss, both through the package
 ```
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, the assembly in
-SPICE, the controller co-simulated from its RTL), at -10 dBm drive. The bank is not drawn
-yet, so no figure comes from an extracted layout. Each was made by
-`signoff sim signoff/circulator.toml BENCH --corner CORNER` on the tree of this commit
-(typical with `--samples 0`; the mismatch rows by the same command at typical with its six
-fixed seeds). The whole `signoff run` of .ci/run on a clean clone of commit f0581b7 gave
-the same values for every row (verdict SIGNOFF OPEN, everything that failed on the pending
-list).
+Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of commit
+09c9a31 (verdict SIGNOFF OPEN for the circulator, everything that failed on the pending
+list, and SIGNOFF PASS for the bank). The bank is the extracted layout, with its fingers
+merged back to one device each; the other cells are schematics, the controller is
+co-simulated from its RTL, the supply comes through the package, and the drive is
+-10 dBm. The mismatch rows take the six fixed samples at typical.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Tx to Ant loss (dB), sparams_tx | at most 3.5 | 1.71 | 2.16 | 2.05 | 1.58 |
-| Ant to Rx loss (dB), sparams_ant | at most 4.0 | 2.08 | 1.71 | 1.70 | 2.17 |
-| Tx to Rx isolation (dB), sparams_tx | at least 20 | 40.6 | 39.5 | 39.0 | 40.4 |
-| Isolation, worst of six mismatch samples (dB) | at least 18 | 39.5 | | | |
-| Image at Ant below direct, worst of six samples (dB) | at least 35 | 56.7 | | | |
-| Clock feedthrough at Ant, worst harmonic (dBm), quiet | at most -45 | -84.6 | -83.3 | -82.9 | -82.2 |
-| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 70.4 | 47.5 | 79.3 | 102.9 |
-| Supply power, circulating (mW), quiet | at most 15 | 6.79 | 5.20 | 5.24 | 8.67 |
-| Isolation, stretch (dB) | at least 30 | 40.6 | | | |
-| Circulation, Ant over Rx for a Tx drive (dB), sparams_tx | at least 15 | 38.9 | 37.4 | 37.0 | 38.8 |
-| Reversal, Rx counter-clockwise over clockwise (dB), test_mode | at least 15 | 34.6 | 30.8 | 31.0 | 35.5 |
-| Screen (own row), test_mode | at most 0.027 | 0.0117 | 0.0100 | **0.0317** | 0.0189 |
+| Tx to Ant loss (dB), sparams_tx | at most 3.5 | 1.80 | 2.32 | 2.07 | 1.64 |
+| Ant to Rx loss (dB), sparams_ant | at most 4.0 | 1.68 | 1.33 | 1.42 | 1.81 |
+| Tx to Rx isolation (dB), sparams_tx | at least 20 | 29.1 | 28.3 | 28.0 | 29.4 |
+| Isolation, worst of six mismatch samples (dB) | at least 18 | 28.8 | | | |
+| Image at Ant below direct, worst of six samples (dB) | at least 35 | 54.6 | | | |
+| Clock feedthrough at Ant, worst harmonic (dBm), quiet | at most -45 | -67.8 | -71.8 | -71.3 | -64.6 |
+| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 64.3 | 44.6 | 72.7 | 52.6 |
+| Supply power, circulating (mW), quiet | at most 15 | 6.39 | 4.91 | 4.93 | 8.19 |
+| Isolation, stretch (dB) | at least 30 | **29.1** | | | |
+| Circulation, Ant over Rx for a Tx drive (dB), sparams_tx | at least 15 | 27.3 | 26.0 | 25.9 | 27.8 |
+| Reversal, Rx counter-clockwise over clockwise (dB), test_mode | at least 15 | 24.9 | 23.0 | 23.0 | 25.6 |
+| Screen (own row), test_mode | at most 0.027 | **0.061** | **0.079** | **0.072** | **0.102** |
 | Mode sequence errors (own row), test_mode | 0 | 0 | 0 | 0 | 0 |
+| Supply droop (mV) (own row), quiet | at most 20 | 3.99 | 3.72 | 3.61 | 4.92 |
+| Chip capacitance at vx, rx against the ring (%) (own rows), pin_cap | within 2 | 0.03, 0.03 | | | |
 | Detector gain K (1/V²) (own row), detector | at least 30 | 59.0 | 41.8 | 68.0 | 85.3 |
 | Detector block step, 46 against 3.5 mV peak (mV) (own row) | at least 10 | 61.3 | 43.5 | 70.7 | 88.6 |
-| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.035 | 0.012 | 0.018 | 0.006 |
-| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 266.0 to 266.4 | 257.8 to 258.8 | 257.2 to 258.2 | 260.3 to 260.5 |
-| Least gap between phases (ps) (own row), phase_gen | at least 13 | 21.7 | 29.4 | 30.0 | 27.5 |
+| Detector drift between the two passes (mV) (own row) | within 0.1 | 0.0000 | 0.0001 | 0.0003 | 0.0000 |
+| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.74 | 3.74 | 4.37 | 0.29 |
+| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 259.1 to 260.0 | 252.3 to 254.6 | 251.4 to 255.2 | 255.3 to 255.7 |
+| Width spread (ps) (own row), phase_gen | at most 5 | 0.97 | 2.34 | 3.85 | 0.47 |
+| Least gap between phases (ps) (own row), phase_gen | at least 13 | 28.1 | 33.1 | 32.3 | 32.4 |
+| Worst stagger error, six samples (ps) (own row) | at most 5 | **9.19** | | | |
+| Pulse width, six samples (ps) (own rows) | 250 to 275 | **241.6** to 274.7 | | | |
+| Width spread, six samples (ps) (own row) | at most 5 | **29.7** | | | |
+| Least gap, six samples (ps) (own row) | at least 13 | **10.4** | | | |
+| Path capacitance spread (%) (signoff/bank.toml) | at most 0.5 | 0.142 | 0.093 | 0.112 | 0.176 |
 
-The supply power leaves test_ctrl out, because the controller is co-simulated; its output
-buffers are included. The screen misses its own limit at slow_cold, and the limit itself is
-not yet set right (doc/design_review.rst, case 11); both stand in signoff/pending. The
-error model, the controller's own bench and flow, and the drawn bank are not built yet, so
-their rows stand there too.
+Phase timing is read at each corner's switch threshold less 0.1 V (0.326, 0.346, 0.421 and
+0.312 V). Figures in bold miss their limit and stand in signoff/pending with their
+causes. The supply power leaves test_ctrl out, because the controller is co-simulated; its
+output buffers are included.
+
+The extracted bank gives 29.1 dB of isolation at typical where the schematic bank gives
+47.5 dB with the same ring (commit 9699943). Magic's capacitance from the bottom plates and from each path to
+the substrate couples the bank into vss (doc/failures.rst), so the stretch row is missed.
+The screen reads 0.06 to 0.10, above its uncalibrated limit, because the detector also
+squares the commutation's sidebands at rx (see Test mode and the screen).
+
+### Merged fingers against the schematic
+
+Magic extracts each of the bank's 30-finger switches as 30 devices. Our netlist
+(layout/merge_fingers.py) gives each transistor back as one kit device of ng fingers, as
+the schematic has it, and keeps all of Magic's capacitance, so both draw w and l once per
+transistor. We accept it on the image term, which the mismatch sets: over the six samples
+at typical (`signoff sim signoff/circulator.toml sparams_tx --corner typical`, with and
+without `--schematic`, on the tree of commit 9699943) the worst image must agree within
+2 dB and its spread within a factor of 1.5.
+
+| Bank | Isolation, nominal (dB) | Isolation, six samples (dB) | Image, six samples (dB) | Image sigma (dB) |
+|---|---|---|---|---|
+| schematic | 47.5 | 45.2 to 47.7 | 54.3 to 69.2 | 5.0 |
+| extracted, merged | 29.1 | 28.8 to 29.5 | 54.6 to 66.9 | 5.6 |
+
+The isolation itself does not agree, because the extracted capacitance sets it, not the
+mismatch. Magic's own netlist with one device a finger was tried once at typical and did
+not finish within signoff's 30 minutes, so it was not compared.
 
 ![Port voltages](doc/ports.png)
 
@@ -70,8 +104,9 @@ their rows stand there too.
 
 ![Test mode](doc/test_mode.png)
 
-The plots are made by `build/venv/bin/python doc/plots.py` from the typical runs of
-phase_gen, sparams_tx and test_mode above.
+The plots are made by `build/venv/bin/python doc/plots.py RUNS` from the typical runs of
+phase_gen, sparams_tx and test_mode in the clean-clone CI of commit 09c9a31 (extracted
+bank). The layout is in doc/layout.rst.
 
 ## Ports
 
@@ -81,9 +116,31 @@ phase_gen, sparams_tx and test_mode above.
 | dir | in | low: clockwise (Tx to Ant to Rx), high: counter-clockwise |
 | test | in | high: test mode, stepping passive, reciprocal, clockwise, counter-clockwise |
 | vx, rx | RF | the two RF pads, joined by the board ring (rx is the Rx port) |
+| gnd_bank | ground | the bank's bottom plates, on down-bonds of their own to the board's ground |
 | det | out | detector voltage, driven only in test mode |
 | mode1, mode0 | out | state code: 00 passive, 11 reciprocal, 01 clockwise, 10 counter-clockwise |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
+
+## Test mode and the screen
+
+With test high the controller steps passive, reciprocal, clockwise and counter-clockwise
+and reports the state on mode1 and mode0 (DWELL = 16384 cycles of i4, 37.8 µs, in the
+product). The tester takes a detector reading R in each clocked state with -10 dBm at Tx
+and a reading R0 with the Tx drive off, each in a dwell of its own, and screens with
+
+    screen = (R_clockwise - R0_clockwise) / (R_reciprocal - R0_reciprocal)
+
+which cancels the detector's gain and offset and the switches' own feedthrough. The
+test_mode bench builds the controller with DWELL = 16 and runs the sequence twice in one
+transient, the first pass with the drive on and the second with it off, each reading
+taken 11 periods into its dwell. It also prints screen_isolation_db, the isolation that the
+screen implies from the reciprocal state's S31.
+
+The screen is not usable yet. In the clockwise state the Tx drive leaves the
+commutation's sidebands at 7 and 9 x 433.92 MHz at rx (3.7 and 3.2 mV), which the square-law
+detector reads as well, so a healthy part reads about 0.03 whatever its isolation. No
+part degraded on the chip reached 19 or 21 dB (doc/screen_calibration.rst), so the limit
+is not calibrated. Both stand in signoff/pending.
 
 ## Board ring
 
@@ -91,44 +148,67 @@ Each λ/4 section at 433.92 MHz and 50 Ω is L = 18.34 nH (Q 30) with 7.336 pF (
 each end, so tx and ant carry 14.67 pF. At vx and rx the board capacitor is the section
 end less the chip's capacitance at typical, which the pin_cap bench measures by an AC
 analysis at 433.92 MHz with every switch open and the detector off (pad estimate, ESD
-diodes, eight switches, detector input, wire estimates).
+diodes, the extracted bank, detector input), through the package.
 
-| Node | Chip (pin_cap, typical) | Board capacitor | Inductor to next node |
+| Node | Chip (pin_cap, typical, extracted bank) | Board capacitor | Inductor to next node |
 |---|---|---|---|
-| vx | 1.046 pF | 6.290 pF | L1 18.34 nH to tx |
+| vx | 1.270 pF | 6.066 pF | L1 18.34 nH to tx |
 | tx | | 14.67 pF | L2 18.34 nH to ant |
 | ant | | 14.67 pF | L3 18.34 nH to rx |
-| rx | 1.088 pF (1.097 pF with the detector on) | 6.248 pF | |
+| rx | 1.312 pF (1.324 pF with the detector on) | 6.024 pF | |
 
 The values are fixed board values at nominal, never trimmed per part. The bench file is
-benches/ring.sp.
+benches/ring.sp. The rows vx_pin_capacitance and rx_pin_capacitance hold the chip's
+capacitance at typical within 2% of what the ring assumes, so the ring cannot go stale
+when the chip changes.
+
+## Package
+
+Every bench of the assembly, and the phase_gen bench, feeds the die through
+benches/package.sp. The ring, the ports and every source stay on the board's ground.
+
+| Connection | Bonds | Each bond |
+|---|---|---|
+| vdd | two bond wires, about 1 mm of 25 µm gold | 1 nH, 0.1 Ω |
+| vss | two down-bonds to the exposed paddle | 0.4 nH, 0.05 Ω |
+| gnd_bank | four down-bonds beside the ring's end capacitors | 0.4 nH, 0.05 Ω |
+| supply pads | 160 fF from vdd to vss | |
+
+The bond resistances are taken at a few GHz, about twice their DC values. On the die the
+decap cell holds 254 pF of MOS capacitance directly and 508 pF behind 1.3 Ω of rsil, which
+damps the resonance of the package against the chip near 200 MHz. The droop row
+(supply_droop in quiet) holds the die's supply within 20 mV of the board's from the first
+rise of test, through a passive dwell (run low) and the rise of run into the clockwise
+state.
 
 ## CPU time
 
-CPU time (user) of `signoff sim signoff/circulator.toml BENCH --corner typical` for one run
-at typical. They were measured while other runs shared the 8-core machine, so they are
-upper figures.
+The tally below is `doc/run_times.py`, which .ci/run prints after each `signoff run`, from
+the clean-clone CI of commit 09c9a31 on this 8-core machine. Each run is one
+single-threaded ngspice process and signoff ran no more of them than there are cores, so a
+run's wall time stands for its CPU time. The whole of .ci/run took 2722 s.
 
-| Bench | Simulated time | CPU time |
-|---|---|---|
-| sparams_tx | 130 ns | 10.1 min |
-| sparams_ant | 130 ns | 10.1 min |
-| test_mode | 165 ns | 11.9 min |
-| quiet | 37 ns | 2.9 min |
-| phase_gen | 22 ns | 1.4 min |
-| detector | | 12 s |
-| pin_cap | AC only | 5 s |
+| Runs | Simulated time | Each | Sum |
+|---|---|---|---|
+| sparams_tx, four corners and six samples | 139 ns | 9.0 to 11.8 min | 104.2 min |
+| test_mode, four corners | 268 ns | 16.9 to 22.1 min | 76.3 min |
+| sparams_ant, four corners | 139 ns | 9.0 to 11.7 min | 40.2 min |
+| phase_gen, four corners and six samples | 29.5 ns | 3.0 to 3.3 min | 31.4 min |
+| quiet, four corners | 50 ns | 3.4 to 4.4 min | 15.6 min |
+| detector, four corners, and again under the planted fault | 316.5 ns | 0.5 to 0.6 min | 4.3 min |
+| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.1 min |
+| all | | | 272 min |
 
-The whole of .ci/run (build, tests and `signoff run`) took 2068 s of wall time on 8 cores
-for commit f0581b7. The S-parameter benches cost most, because the bank's slowest mode
-settles with a time constant of about 6.5 ns and each of the two drives is read only after
-about five of them.
+That is over the aim of 200 CPU-min and stands in signoff/pending (cpu_time): on a 2-core
+machine the runs alone would take about 136 minutes. The 10 ps step took 40% of the time
+points out of the S-parameter runs. test_mode doubled when it gained its Tx-off pass, and
+the S-parameter runs grew by 9 ns so that b0 settles before the drive starts.
 
 ## Building and signing off
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with XSPICE and its Icarus shim (`ivlng`), Icarus Verilog, xschem, GNU make, Python 3.11
-with venv, and `signoff`, the sign-off command installed on this machine
+with XSPICE and its Icarus shim (`ivlng`), Icarus Verilog, xschem, Magic, netgen, KLayout,
+GNU make, Python 3.11 with venv, and `signoff`, the sign-off command installed on this machine
 (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed stands in signoff/pending.
 
@@ -139,6 +219,12 @@ Two set-up commands, from the project's root:
   configuration in signoff/. This is the main job.
 - `make test` builds the same and runs the measurement code's tests (`pytest`).
 
+`make all` also draws the bank with Magic (`make layout`) and builds its merged
+extracted netlist (`make extracted`). Two longer runs are make targets outside CI:
+`make crossed-corners` runs each block's shortest bench at the crossed corners of
+corners/crossed.toml, and `make screen-calibration` runs sparams_tx and test_mode on the
+degraded parts in tests/calibration and writes doc/screen_calibration.rst.
+
 `bash .ci/run` does both, after installing the system packages it uses, and prints
 signoff/pending. While designing, one bench at one corner runs with
 `signoff sim signoff/circulator.toml BENCH --corner typical`.
@@ -147,10 +233,14 @@ signoff/pending. While designing, one bench at one corner runs with
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (clock_rx, div2, phase_gen, driver, bank, detector), schematic and symbol each |
+| xschem/ | leaf cells (clock_rx, div2, phase_gen, driver, bank, detector, decap), schematic and symbol each |
+| layout/ | the bank's Magic script and the merging of its extracted fingers |
 | spice/ | the assembly (circulator.sp) and the controller's co-simulation wrappers |
 | rtl/ | test_ctrl, the test-mode controller |
-| benches/ | ngspice testbenches and the board ring |
+| benches/ | ngspice testbenches, the board ring and the package |
 | measure/ | measurement code run after the benches, with its tests in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | the sign-off configurations (circulator, bank), the locked limits and the pending list |
+| corners/ | the crossed corners, run outside CI |
+| mk/ | make rules for the co-simulation, the layout, the crossed corners and the screen calibration |
+| tests/ | tests of measure/, their cases, the planted faults and the screen's calibration parts |
+| doc/ | design review, design failures, layout notes, the screen calibration and the plots |

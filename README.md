@@ -79,6 +79,12 @@ the substrate couples the bank into vss (doc/failures.rst), so the stretch row i
 The screen reads 0.06 to 0.10, above its uncalibrated limit, because the detector also
 squares the commutation's sidebands at rx (see Test mode and the screen).
 
+Beyond the locked corners, `make crossed-corners` ran each block's shortest bench once with
+supply, temperature and passives crossed against the process (doc/crossed_corners.rst).
+The phase generator misses its width and gap rows there (285 ps with a 2.8 ps gap on ss
+with bcs passives, 240 ps on ff with wcs passives), which stands in signoff/pending; the
+isolation stays at 27.8 dB or more.
+
 ### Merged fingers against the schematic
 
 Magic extracts each of the bank's 30-finger switches as 30 devices. Our netlist

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import test_mode
-from synthetic import F0, write
+from synthetic import F0, settling, write
 
 VDD = 1.2
 DWELL = 16 / F0
@@ -13,29 +13,26 @@ READINGS = (0.300, 0.330, 0.301, 0.340, 0.2995, 0.3002, 0.3004)
 TX_ON_STATES = 4
 
 
-def sequence_run(path, codes=CODES, readings=READINGS, latency=1.2e-9, settling=1.5e-9, startup=0.05):
+def sequence_run(path, codes=CODES, readings=READINGS, latency=1.2e-9, settling_time=1.5e-9, startup=0.05):
     """test rises at 10 ns, the normal-mode code 01 stands for latency, then each code holds for
     one dwell with its detector reading and an rx sine. The Tx drive is on for the first four
-    states. det settles exponentially (time constant settling) towards each state's reading and
-    starts the run startup volts away from the first."""
+    states. det settles exponentially (time constant settling_time) towards each state's reading
+    and starts the run startup volts away from the first."""
     begin = 10e-9 + latency
     time = np.arange(0, begin + (len(codes) - 0.05) * DWELL, 5e-12)
     mode1, mode0, rx, source = (np.zeros_like(time) for _ in range(4))
     mode0[time < begin] = VDD
     amplitude = {"00": 0.003, "11": 0.046, "01": 0.002, "10": 0.08}
-    target = np.full_like(time, readings[0] + startup)
+    steps = [(0.0, readings[0])]
     for n, code in enumerate(codes):
         inside = (time >= begin + n * DWELL) & (time < begin + (n + 1) * DWELL)
         mode1[inside] = VDD * int(code[0])
         mode0[inside] = VDD * int(code[1])
-        target[inside] = readings[n]
+        steps.append((begin + n * DWELL, readings[n]))
         if n < TX_ON_STATES:
             rx[inside] = amplitude[code] * np.cos(2 * np.pi * F0 * time[inside])
             source[inside] = 0.2 * np.cos(2 * np.pi * F0 * time[inside])
-    det = np.empty_like(time)
-    det[0] = target[0]
-    for n in range(1, len(time)):
-        det[n] = target[n] + (det[n - 1] - target[n]) * np.exp(-(time[n] - time[n - 1]) / settling)
+    det = settling(time, steps, settling_time, (startup, settling_time))
     test = np.where(time >= 10e-9, VDD, 0.0)
     write(path, time, {"v(src)": source, "v(test)": test, "v(mode1)": mode1, "v(mode0)": mode0, "v(det)": det, "v(rx)": rx})
 
@@ -68,7 +65,7 @@ def test_offsets_are_the_tx_off_readings_of_the_same_state(tmp_path, capsys):
 
 def test_slow_settling_moves_the_readings(tmp_path, capsys):
     # with a 6.5 ns detector the 11-period wait leaves a residue the screen must show
-    sequence_run(tmp_path / "test_mode.txt", settling=6.5e-9)
+    sequence_run(tmp_path / "test_mode.txt", settling_time=6.5e-9)
     printed = printed_figures(tmp_path, capsys)
     screen = (0.301 - 0.3004) / (0.330 - 0.3002)
     assert abs(float(printed["screen"]) - screen) > 0.01

@@ -31,12 +31,13 @@ ground pin of their own.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of commit
-09c9a31 (verdict SIGNOFF OPEN for the circulator, everything that failed on the pending
-list, and SIGNOFF PASS for the bank). The bank is the extracted layout, with its fingers
-merged back to one device each; the other cells are schematics, the controller is
-co-simulated from its RTL, the supply comes through the package, and the drive is
--10 dBm. The mismatch rows take the six fixed samples at typical.
+Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of
+commit 09c9a31, and the run on commit 2c4cccb gave the same worst-case figures (verdict
+SIGNOFF OPEN for the circulator, everything that failed on the pending list, and SIGNOFF
+PASS for the bank). The bank is the extracted layout, with its fingers merged back to one
+device each; the other cells are schematics, the controller is co-simulated from its RTL,
+the supply comes through the package, and the drive is -10 dBm. The mismatch rows take the
+six fixed samples at typical.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -190,23 +191,23 @@ state.
 ## CPU time
 
 The tally below is `doc/run_times.py`, which .ci/run prints after each `signoff run`, from
-the clean-clone CI of commit 09c9a31 on this 8-core machine. Each run is one
+the clean-clone CI of commit 2c4cccb on this 8-core machine. Each run is one
 single-threaded ngspice process and signoff ran no more of them than there are cores, so a
-run's wall time stands for its CPU time. The whole of .ci/run took 2722 s.
+run's wall time stands for its CPU time. The whole of .ci/run took 2725 s.
 
 | Runs | Simulated time | Each | Sum |
 |---|---|---|---|
-| sparams_tx, four corners and six samples | 139 ns | 9.0 to 11.8 min | 104.2 min |
-| test_mode, four corners | 268 ns | 16.9 to 22.1 min | 76.3 min |
-| sparams_ant, four corners | 139 ns | 9.0 to 11.7 min | 40.2 min |
-| phase_gen, four corners and six samples | 29.5 ns | 3.0 to 3.3 min | 31.4 min |
-| quiet, four corners | 50 ns | 3.4 to 4.4 min | 15.6 min |
+| sparams_tx, four corners and six samples | 139 ns | 9.1 to 13.4 min | 103.0 min |
+| test_mode, four corners | 268 ns | 17.1 to 21.9 min | 75.9 min |
+| sparams_ant, four corners | 139 ns | 10.5 to 13.1 min | 46.1 min |
+| phase_gen, four corners and six samples | 29.5 ns | 2.9 to 3.4 min | 30.8 min |
+| quiet, four corners | 50 ns | 3.0 to 3.9 min | 13.7 min |
 | detector, four corners, and again under the planted fault | 316.5 ns | 0.5 to 0.6 min | 4.3 min |
 | pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.1 min |
-| all | | | 272 min |
+| all | | | 274 min |
 
 That is over the aim of 200 CPU-min and stands in signoff/pending (cpu_time): on a 2-core
-machine the runs alone would take about 136 minutes. The 10 ps step took 40% of the time
+machine the runs alone would take about 137 minutes. The 10 ps step took 40% of the time
 points out of the S-parameter runs. test_mode doubled when it gained its Tx-off pass, and
 the S-parameter runs grew by 9 ns so that b0 settles before the drive starts.
 

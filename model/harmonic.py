@@ -1,0 +1,160 @@
+"""Harmonic transfer of a linear periodically time-varying network.
+
+Every node voltage is a sum of phasors at f + n fp for n = -K..K, where fp is the commutation
+frequency. A time-invariant branch couples each harmonic to itself. A switch with conductance
+g(t) and capacitance c(t), each periodic in 1/fp, couples harmonic n to harmonic n - m through
+the Fourier coefficients g_m and c_m:
+
+    I(n) = sum_m g_m V(n - m) + j w_n sum_m c_m V(n - m),    w_n = 2 pi (f + n fp)
+
+which is the conversion-matrix form of a commutated network. Nodal analysis over all nodes and
+harmonics then gives one linear system.
+"""
+
+import numpy as np
+
+GROUND = "0"
+
+
+def fourier(samples, harmonics):
+    """Coefficients c_m, m = -2K..2K, of one period sampled uniformly (m indexes as m + 2K)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 4 * harmonics + 1:
+        raise ValueError(f"{samples.size} samples a period cannot resolve {2 * harmonics} harmonics")
+    spectrum = np.fft.fft(samples) / samples.size
+    return spectrum[np.arange(-2 * harmonics, 2 * harmonics + 1) % samples.size]
+
+
+def toeplitz(coefficients, harmonics):
+    """Matrix T[n, n'] = c_(n - n') over n, n' = -K..K."""
+    span = np.arange(2 * harmonics + 1)
+    return coefficients[(span[:, None] - span[None, :]) + 2 * harmonics]
+
+
+def series(first, second):
+    def admittance(frequency):
+        a, b = first(frequency), second(frequency)
+        total = a + b
+        return np.where(total == 0, 0, a * b / np.where(total == 0, 1, total))
+    return admittance
+
+
+class Network:
+    def __init__(self, pump_hz, harmonics):
+        self.pump_hz = pump_hz
+        self.harmonics = harmonics
+        self.branches = []  # (a, b, admittance of frequency)
+        self.switches = []  # (a, b, conductance samples, capacitance samples)
+        self.couplings = []  # (row node, column node, admittance of frequency), one entry each
+
+    def branch(self, a, b, admittance):
+        if a != b:
+            self.branches.append((a, b, admittance))
+
+    def switch(self, a, b, conductance, capacitance=None):
+        if capacitance is None:
+            capacitance = np.zeros(len(conductance))
+        self.switches.append((a, b, np.asarray(conductance, float), np.asarray(capacitance, float)))
+
+    def couple(self, row, column, admittance):
+        """Current into row from the voltage at column, alone (a gyrator takes two of these)."""
+        self.couplings.append((row, column, admittance))
+
+    def reduce(self, keep):
+        """Replace every two-branch chain through a node outside keep by one series branch."""
+        while True:
+            counts = {}
+            for a, b, _ in self.branches:
+                for node in (a, b):
+                    counts[node] = counts.get(node, 0) + 1
+            for a, b, *_ in self.switches + self.couplings:
+                for node in (a, b):
+                    counts[node] = counts.get(node, 0) + 99
+            inner = [node for node, count in counts.items() if count == 2 and node not in keep and node != GROUND]
+            if not inner:
+                return
+            node = inner[0]
+            pair = [item for item in self.branches if node in item[:2]]
+            ends = [item[1] if item[0] == node else item[0] for item in pair]
+            self.branches = [item for item in self.branches if node not in item[:2]]
+            self.branch(ends[0], ends[1], series(pair[0][2], pair[1][2]))
+
+    def nodes(self):
+        found = []
+        for item in self.branches + self.switches + self.couplings:
+            for node in item[:2]:
+                if node != GROUND and node not in found:
+                    found.append(node)
+        return found
+
+    def frequencies(self, base_hz):
+        return base_hz + self.pump_hz * np.arange(-self.harmonics, self.harmonics + 1)
+
+    def matrix(self, base_hz):
+        nodes = self.nodes()
+        index = {node: k for k, node in enumerate(nodes)}
+        size = 2 * self.harmonics + 1
+        frequencies = self.frequencies(base_hz)
+        omega = 2 * np.pi * frequencies
+        total = np.zeros((len(nodes) * size, len(nodes) * size), dtype=complex)
+
+        def stamp(a, b, block):
+            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+                if row != GROUND and column != GROUND:
+                    r, c = index[row] * size, index[column] * size
+                    total[r:r + size, c:c + size] += sign * block
+
+        for a, b, admittance in self.branches:
+            stamp(a, b, np.diag(admittance(frequencies)))
+        for a, b, conductance, capacitance in self.switches:
+            block = toeplitz(fourier(conductance, self.harmonics), self.harmonics)
+            block = block + 1j * omega[:, None] * toeplitz(fourier(capacitance, self.harmonics), self.harmonics)
+            stamp(a, b, block)
+        for row, column, admittance in self.couplings:
+            r, c = index[row] * size, index[column] * size
+            total[r:r + size, c:c + size] += np.diag(admittance(frequencies))
+        return nodes, total
+
+    def solve(self, base_hz, injections):
+        """{node: phasors over n = -K..K} for currents injected at harmonic 0 ({node: amps})."""
+        nodes, total = self.matrix(base_hz)
+        size = 2 * self.harmonics + 1
+        current = np.zeros(len(nodes) * size, dtype=complex)
+        for node, amps in injections.items():
+            current[nodes.index(node) * size + self.harmonics] += amps
+        volts = np.linalg.solve(total, current)
+        return {node: volts[k * size:(k + 1) * size] for k, node in enumerate(nodes)}
+
+
+# ELEMENTS
+def resistor(ohms):
+    return lambda frequency: np.full(np.shape(frequency), 1 / ohms, dtype=complex)
+
+
+def capacitor(farads):
+    return lambda frequency: 2j * np.pi * np.asarray(frequency) * farads
+
+
+def inductor(henries):
+    def admittance(frequency):
+        reactance = 2j * np.pi * np.asarray(frequency) * henries
+        return np.where(reactance == 0, 1e12, 1 / np.where(reactance == 0, 1, reactance))
+    return admittance
+
+
+def tabulated(frequency_hz, admittance):
+    """Admittance interpolated over |f| from a table, conjugated at negative frequencies, zero at DC."""
+    frequency_hz = np.asarray(frequency_hz, float)
+    real = np.asarray(np.real(admittance), float)
+    # capacitance and conductance interpolate more smoothly than the admittance itself
+    farads = np.asarray(np.imag(admittance), float) / (2 * np.pi * frequency_hz)
+
+    def value(frequency):
+        frequency = np.asarray(frequency, float)
+        magnitude = np.abs(frequency)
+        if np.any(magnitude > frequency_hz[-1] * 1.0001):
+            raise ValueError(f"{magnitude.max():.4g} Hz lies above the table's {frequency_hz[-1]:.4g} Hz")
+        conductance = np.interp(magnitude, frequency_hz, real, left=0.0)
+        capacitance = np.interp(magnitude, frequency_hz, farads)
+        return conductance * (magnitude > 0) + 2j * np.pi * frequency * capacitance
+    return value

@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 .PHONY: all netlists cosim venv test signoff clean
 .DELETE_ON_ERROR:
 
-all: venv netlists cosim layout extracted
+all: venv netlists cosim layout extracted gates
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -28,6 +28,8 @@ include mk/cosim.mk
 include mk/crossed.mk
 include mk/calibration.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/model.mk
 
 cosim: $(COSIM_PRODUCTS)
 

@@ -51,6 +51,13 @@ Xdrvout6 pout6 gout6 vdd vss driver
 Xdrvout7 pout7 gout7 vdd vss driver
 Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss gnd_bank bank
 
+* CONTROLLER
+* The gate-level controller hangs on i4 with test and dir tied low, so that i4 carries its real
+* load. Its outputs drive only its own buffers, and run and stagger still come from the sources above.
+.include ../spice/test_ctrl_gates.sp
+Xcontrol i4 vss vss control_run control_stagger1 control_stagger0 control_det_en control_mode1 control_mode0
++ vdd vss test_ctrl_io
+
 * RING TERMINATION
 Rvx vx 0 50
 Rrx rx 0 50

@@ -1,7 +1,7 @@
 quiet: no RF drive, ports terminated, passive then clockwise
 
 .include chip.sp
-.include ../spice/test_ctrl_io.sp
+.include ../spice/test_ctrl_gates.sp
 
 * PORTS
 rtx tx 0 50
@@ -17,10 +17,10 @@ vdir dir_source 0 0
 vtest test_source 0 pwl(0 0 {passive_start} 0 {passive_start+40p} {vdd} {run_rise} {vdd} {run_rise+40p} 0)
 
 .control
-save v(ant) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
+save v(ant) v(rx) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
 tran 10p 50n
-wrdata quiet.txt v(ant) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
+wrdata quiet.txt v(ant) v(rx) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 .endc

@@ -80,9 +80,9 @@ failing case, its severity, what we changed, and the test or run that now covers
      - With test_ctrl co-simulated, the supply power leaves the controller out and i4
        carries no controller load.
      - minor
-     - The power figure says so until the controller is synthesised and simulated as
-       PDK standard cells.
-     - quiet.power_mw (pending until the gate-level controller exists).
+     - test_ctrl is synthesised to the kit's standard cells (make gates), and quiet and the
+       phase_gen bench simulate it at transistor level, clocked by i4.
+     - quiet.power_mw (supply_power) and the phase_gen rows.
    * - 10
      - The clock feedthrough also falls at 433.92 MHz, so a port wave is
        b = S a + S' a* + b0. Two drives cannot separate three unknowns, and 0.71|b0| goes
@@ -213,6 +213,8 @@ needed proof. The cases below are numbered on from the first table.
    * - 22
      - The dividers' toggle margin of 1.3 times at the slow corners has no bench.
      - moderate
-     - Open. A div2 bench at 2.26 GHz at slow_hot and slow_cold with its real load is not
-       written yet.
-     - signoff/pending (divider_margin).
+     - The clock receiver and both dividers run at 2256.384 MHz, loaded by phase_gen,
+       its drivers, the bank and the controller's clock buffer. At slow_hot and slow_cold
+       no output period is lost, the outputs swing at least 99.7% of the supply, and the
+       quadrature error stays under 0.5 degrees.
+     - div2_margin (divide_errors, divider_swing, divider_quadrature).

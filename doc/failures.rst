@@ -247,3 +247,22 @@ substrate the isolation came back to 34.3 dB, and without the 263 fF from each p
 vss to 33.7 dB. Path-to-path and path-to-pin coupling moved it by under 1 dB. The bottom
 plates must not tap the substrate, which would short gnd_bank to vss, so this is open and
 stands in signoff/pending.
+
+Harmonic transfer converged slowly on ideal switches
+----------------------------------------------------
+
+The error model first solved the bank as a conversion matrix over harmonics of 433.92 MHz.
+With ideal switches (0.5 ohm on, rectangular 12.5% windows) and eight paths, S21 came to 0.43
+with 20 harmonics, 0.61 with 40 and 0.82 with 160, against the 0.94 that the finite-N theory
+gives, because the rectangular conductance has Fourier terms that fall only as 1/m. The model
+now integrates one period in time (second-order Gear, Floquet boundary), which gives 0.940
+from 1024 steps on. The harmonic form stays for the noise estimate, where the real gate edges
+make it converge (S32 within 0.01 dB between 40 and 60 harmonics).
+
+Noise estimate took the wrong source
+------------------------------------
+
+The first noise estimate gave 16 dB from Ant to Rx for a 1.6 dB loss. It identified the Ant
+source as any branch from ant to ground, so the ring's capacitor at ant (with its Q of 200
+resistor) stood in for the 50 ohm source. The port terminations are now kept by identity, and
+the estimate is 1.5 dB.

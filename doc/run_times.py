@@ -1,7 +1,8 @@
 """Time of every simulation in a signoff output folder, for the README's CPU tally.
 
-Each run is one single-threaded ngspice process, so with no more runs at once than cores its
-wall time from the deck being written to the last line of its log is its CPU time.
+Each run is one single-threaded ngspice process, or a command bench whose tools run one at a time
+on one thread, so with no more runs at once than cores its wall time from the deck (or the
+command line) being written to the last file it wrote is its CPU time.
 """
 
 import argparse
@@ -11,15 +12,16 @@ from pathlib import Path
 
 
 def runs(folder):
-    """[(run folder relative to folder, seconds)] for every run.sp below folder."""
+    """[(run folder relative to folder, seconds)] for every run.sp or command below folder."""
     found = []
-    for deck in sorted(Path(folder).rglob("run.sp")):
-        log = deck.with_name("run.log")
+    starts = sorted(Path(folder).rglob("run.sp")) + sorted(Path(folder).rglob("command.log.cmd"))
+    for start in starts:
+        log = start.with_name("run.log" if start.name == "run.sp" else "command.log")
         if not log.exists():
-            raise FileNotFoundError(f"{deck.parent} has a deck but no log")
-        latest = max(os.path.getmtime(path) for path in deck.parent.iterdir() if path.is_file())
-        found.append((str(deck.parent.relative_to(folder)), latest - os.path.getmtime(deck)))
-    return found
+            raise FileNotFoundError(f"{start.parent} has a deck or command but no log")
+        latest = max(os.path.getmtime(path) for path in start.parent.rglob("*") if path.is_file())
+        found.append((str(start.parent.relative_to(folder)), latest - os.path.getmtime(start)))
+    return sorted(found)
 
 
 def main(argv=None):

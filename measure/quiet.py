@@ -1,4 +1,4 @@
-"""Clock feedthrough at Ant, supply power and on-chip supply droop with no RF drive."""
+"""Clock feedthrough at Ant and Rx, supply power and on-chip supply droop with no RF drive."""
 
 import argparse
 import os
@@ -27,7 +27,7 @@ def worst(values):
     return key, values[key]
 
 
-def feedthrough(time, volts):
+def feedthrough(time, volts, port="Ant"):
     """{harmonic: dBm into 50 ohm} over the last window, checked against the window before it."""
     last = time[-1] - WINDOW_PERIODS / phasor.F0
     earlier = last - WINDOW_PERIODS / phasor.F0
@@ -36,7 +36,7 @@ def feedthrough(time, volts):
         now = phasor.phasor(time, volts, last, WINDOW_PERIODS, harmonic)
         before = phasor.phasor(time, volts, earlier, WINDOW_PERIODS, harmonic)
         if abs(now - before) > SETTLED_RELATIVE * abs(now) + SETTLED_FLOOR:
-            raise UnsettledError(f"harmonic {harmonic} at Ant moved by {abs(now - before):.2e} V between the two windows")
+            raise UnsettledError(f"harmonic {harmonic} at {port} moved by {abs(now - before):.2e} V between the two windows")
         found[harmonic] = phasor.dbm(now)
     return found
 
@@ -66,10 +66,11 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        names = ["v(ant)", "v(vdd)", "v(vss)", "v(vdd_board)", "i(vdd)", "v(test)"]
+        names = ["v(ant)", "v(rx)", "v(vdd)", "v(vss)", "v(vdd_board)", "i(vdd)", "v(test)"]
         time, columns = waves.read(os.path.join(args.folder, "quiet.txt"), names)
         levels = feedthrough(time, columns["v(ant)"])
         harmonic, level = worst(levels)
+        rx_harmonic, rx_level = worst(feedthrough(time, columns["v(rx)"], "Rx"))
         power = power_mw(time, columns["v(vdd_board)"], columns["i(vdd)"])
         droop = droop_mv(time, columns["v(vdd_board)"], columns["v(vdd)"], columns["v(vss)"], columns["v(test)"])
     except (waves.WaveformError, UnsettledError, ValueError) as error:
@@ -77,6 +78,8 @@ def main(argv=None):
         return 1
     print(f"feedthrough_dbm = {level:.2f}")
     print(f"feedthrough_harmonic = {harmonic}")
+    print(f"feedthrough_rx_dbm = {rx_level:.2f}")
+    print(f"feedthrough_rx_harmonic = {rx_harmonic}")
     print(f"power_mw = {power:.3f}")
     print(f"droop_mv = {droop:.2f}")
     return 0

@@ -43,3 +43,21 @@ def test_bad_file_fails(text, tmp_path):
     if text is not None:
         (tmp_path / "quiet.txt").write_text(text)
     assert quiet.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_ant_and_rx_are_not_swapped(tmp_path, capsys):
+    time = np.arange(0, 40e-9, 2e-12)
+    # Ant: -50 dBm at 433.92 MHz; Rx: -40 dBm at 8 x 433.92 MHz
+    ant = 1e-3 * np.cos(2 * np.pi * F0 * time)
+    rx = np.sqrt(10) * 1e-3 * np.cos(16 * np.pi * F0 * time)
+    board = np.full_like(time, 1.2)
+    test = np.where(time > 3e-9, 1.2, 0.0)
+    write(tmp_path / "quiet.txt", time, {"v(ant)": ant, "v(rx)": rx, "v(vdd)": board - 0.003, "v(vss)": np.zeros_like(time),
+                                         "v(vdd_board)": board, "i(vdd)": np.full_like(time, -5e-3), "v(test)": test})
+    assert quiet.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["feedthrough_dbm"]) == pytest.approx(-50.0, abs=0.05)
+    assert printed["feedthrough_harmonic"] == "1"
+    assert float(printed["feedthrough_rx_dbm"]) == pytest.approx(-40.0, abs=0.05)
+    assert printed["feedthrough_rx_harmonic"] == "8"
+    assert float(printed["droop_mv"]) == pytest.approx(3.0, abs=0.01)

@@ -6,6 +6,7 @@ from synthetic import F0, settling, write
 
 VDD = 1.2
 DWELL = 16 / F0
+TEST_RISE = 3.1e-9
 
 
 CODES = ("00", "11", "01", "10", "00", "11", "01")
@@ -14,11 +15,11 @@ TX_ON_STATES = 4
 
 
 def sequence_run(path, codes=CODES, readings=READINGS, latency=1.2e-9, settling_time=1.5e-9, startup=0.05):
-    """test rises at 10 ns, the normal-mode code 01 stands for latency, then each code holds for
-    one dwell with its detector reading and an rx sine. The Tx drive is on for the first four
-    states. det settles exponentially (time constant settling_time) towards each state's reading
-    and starts the run startup volts away from the first."""
-    begin = 10e-9 + latency
+    """test rises at 3.1 ns as in the bench, the normal-mode code 01 stands for latency, then each
+    code holds for one dwell with its detector reading and an rx sine. The Tx drive is on for the
+    first four states. det settles exponentially (time constant settling_time) towards each
+    state's reading and starts the run startup volts away from the first."""
+    begin = TEST_RISE + latency
     time = np.arange(0, begin + (len(codes) - 0.05) * DWELL, 5e-12)
     mode1, mode0, rx, source = (np.zeros_like(time) for _ in range(4))
     mode0[time < begin] = VDD
@@ -33,7 +34,7 @@ def sequence_run(path, codes=CODES, readings=READINGS, latency=1.2e-9, settling_
             rx[inside] = amplitude[code] * np.cos(2 * np.pi * F0 * time[inside])
             source[inside] = 0.2 * np.cos(2 * np.pi * F0 * time[inside])
     det = settling(time, steps, settling_time, (startup, settling_time))
-    test = np.where(time >= 10e-9, VDD, 0.0)
+    test = np.where(time >= TEST_RISE, VDD, 0.0)
     write(path, time, {"v(src)": source, "v(test)": test, "v(mode1)": mode1, "v(mode0)": mode0, "v(det)": det, "v(rx)": rx})
 
 

@@ -211,6 +211,13 @@ machine the runs alone would take about 137 minutes. The 10 ps step took 40% of 
 points out of the S-parameter runs. test_mode doubled when it gained its Tx-off pass, and
 the S-parameter runs grew by 9 ns so that b0 settles before the drive starts.
 
+Since that CI, the S-parameter drives start 4.6 ns sooner (134.4 ns a run) and test rises
+6.9 ns sooner in test_mode (261.1 ns a run), with every figure within its tolerance of the
+unchanged benches at typical and slow_cold. That saves an estimated 16 to 19 CPU-min. The
+bank's slow mode (6.2 ns at typical) sets the length of both drives, and the detector's
+settling sets the dwell, so neither could be shortened (Run time of the long benches,
+sections What limits the run length and Candidates).
+
 ## Building and signing off
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
@@ -242,12 +249,14 @@ signoff/pending. While designing, one bench at one corner runs with
 |---|---|
 | xschem/ | leaf cells (clock_rx, div2, phase_gen, driver, bank, detector, decap), schematic and symbol each |
 | layout/ | the bank's Magic script and the merging of its extracted fingers |
-| spice/ | the assembly (circulator.sp) and the controller's co-simulation wrappers |
+| spice/ | the assembly (circulator.sp), the controller's co-simulation wrappers and its gate-level wrapper |
 | rtl/ | test_ctrl, the test-mode controller |
+| verif/ | test_ctrl's self-checking testbench and reset test, run by the logic bench |
+| flow/ | test_ctrl's OpenROAD flow settings, constraints and sign-off timing, and its gate-level SPICE writer |
 | benches/ | ngspice testbenches, the board ring and the package |
 | measure/ | measurement code run after the benches, with its tests in tests/ |
 | signoff/ | the sign-off configurations (circulator, bank), the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI |
-| mk/ | make rules for the co-simulation, the layout, the crossed corners and the screen calibration |
+| mk/ | make rules for the co-simulation, the gate-level controller, the layout, the crossed corners and the screen calibration |
 | tests/ | tests of measure/, their cases, the planted faults and the screen's calibration parts |
-| doc/ | design review, design failures, layout notes, the screen calibration and the plots |
+| doc/ | design review, design failures, layout notes, the controller notes, the screen calibration and the plots |

@@ -1,7 +1,8 @@
 # nonreciprocal-ring build
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PDK := ihp-sg13g2
-export PDK PDK_ROOT
+export PDK PDK_ROOT FLOW_HOME
 SHELL := /bin/bash
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -266,3 +266,13 @@ The first noise estimate gave 16 dB from Ant to Rx for a 1.6 dB loss. It identif
 source as any branch from ant to ground, so the ring's capacitor at ant (with its Q of 200
 resistor) stood in for the 50 ohm source. The port terminations are now kept by identity, and
 the estimate is 1.5 dB.
+
+Controller clock pins on i4
+---------------------------
+
+With the gate-level controller's 18 clock pins directly on i4, the div2_margin bench at 1.3
+times the clock gave 7.6 degrees of quadrature error in the 433.92 MHz divider at slow_cold,
+against 0.45 with one buffer input as the load. The controller now takes its clock through
+one sg13g2_buf_2, as the flow's clock tree does. The first version of that buffer had its
+pins swapped and drove i4 from an undriven net (5.2 degrees and 94% swing), and the bench
+caught it. Connected right, the error is 0.46 to 0.50 degrees.

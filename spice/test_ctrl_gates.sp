@@ -9,7 +9,7 @@
 * The 18 clock pins hang on one buffer, as the flow's clock tree does. On i4 itself they
 * loaded the 433.92 MHz divider unevenly and moved its quadrature by 7.6 degrees at slow_cold
 * at 1.3 times the clock.
-xclock clk clk_tree vdd vss sg13g2_buf_2
+xclock clk_tree clk vdd vss sg13g2_buf_2
 xcore clk_tree test dir run_drive stagger1_drive stagger0_drive det_en_drive mode1_drive mode0_drive vdd vss test_ctrl_gates
 
 * phase_gen and detector enable

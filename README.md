@@ -149,6 +149,38 @@ detector reads as well, so a healthy part reads about 0.03 whatever its isolatio
 part degraded on the chip reached 19 or 21 dB (doc/screen_calibration.rst), so the limit
 is not calibrated. Both stand in signoff/pending.
 
+## Error model
+
+model/ solves the whole circulator at one corner as a periodically time-varying network:
+the board ring, the package, the pads, the bank's extracted capacitance and its sixteen
+switches, each the kit transistor's conductance and capacitance at the gate voltage that
+the phase generator and drivers give it over one period (doc/model.rst). The command bench
+`model` simulates those blocks at the corner through signoff, so no figure is typed in, and
+CI runs it at typical.
+
+| Corner | Isolation, model (dB) | Isolation, transistors (dB) |
+|---|---|---|
+| typical | 28.37 | 29.1 |
+| slow_hot | 27.18 | 28.3 |
+| slow_cold | 27.05 | 28.0 |
+| fast_cold | 29.07 | 29.4 |
+
+The model column is from `make model-corners` on the tree of commit ef6c8a7 with the model
+added, and the transistor column from the clean-clone CI of commit 2c4cccb (both with the
+extracted bank). An ideal gyrator in the same ring gives 28.5 dB, the bank without its
+extracted wiring capacitance 43.3 dB, and the output set 30 to 40 ps later than two phases
+31.7 to 32.5 dB. Any one ring part off by 2% leaves 26.4 to 29.9 dB at typical. The
+Ant-to-Rx noise figure is 1.5 dB at typical, an estimate from the model's harmonic transfer
+of the switch and ring resistance, because ngspice has no periodic noise analysis.
+
+## Controller
+
+test_ctrl has a self-checking testbench with a reference model and a reset test in Icarus
+(verif/), and one script takes it through the kit's stock OpenROAD flow at 433.92 MHz with
+a 5% derate (flow/). `make gates` maps it to the kit's standard cells, and quiet and the
+phase_gen bench simulate that netlist at transistor level, clocked by i4 through one clock
+buffer (doc/controller.rst).
+
 ## Board ring
 
 Each λ/4 section at 433.92 MHz and 50 Ω is L = 18.34 nH (Q 30) with 7.336 pF (Q 200) at
@@ -222,22 +254,30 @@ sections What limits the run length and Candidates).
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45
 with XSPICE and its Icarus shim (`ivlng`), Icarus Verilog, xschem, Magic, netgen, KLayout,
-GNU make, Python 3.11 with venv, and `signoff`, the sign-off command installed on this machine
-(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed stands in signoff/pending.
+Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), GNU make, Python 3.11 with venv, and `signoff`, the sign-off command
+installed on this machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 Two set-up commands, from the project's root:
 
-- `make signoff` builds everything from source (the Python venv, the xschem netlists
-  and the Icarus builds of the controller) and runs `signoff run` on every
-  configuration in signoff/. This is the main job.
-- `make test` builds the same and runs the measurement code's tests (`pytest`).
+- `make signoff` builds everything from source (the Python venv, the xschem netlists,
+  the Icarus builds of the controller, its gate-level netlist and the drawn and extracted
+  bank) and runs `signoff run` on every configuration in signoff/. This is the main job.
+- `make test` builds the same and runs the tests of the measurement code and the model
+  (`pytest`).
 
-`make all` also draws the bank with Magic (`make layout`) and builds its merged
-extracted netlist (`make extracted`). Two longer runs are make targets outside CI:
-`make crossed-corners` runs each block's shortest bench at the crossed corners of
-corners/crossed.toml, and `make screen-calibration` runs sparams_tx and test_mode on the
-degraded parts in tests/calibration and writes doc/screen_calibration.rst.
+`make all` draws the bank with Magic (`make layout`), builds its merged extracted netlist
+(`make extracted`) and synthesises test_ctrl to standard cells (`make gates`). Longer runs
+are make targets outside CI, whose results are recorded in doc/:
+
+- `make model-corners` runs the model bench at the four corners, `make touchstone` writes
+  build/touchstone/circulator_CORNER.s3p across the ISM band from it, and
+  `make model-calibration` gives the screen against isolation (doc/model.rst).
+- `make crossed-corners` runs each block's shortest bench at the crossed corners of
+  corners/crossed.toml (doc/crossed_corners.rst).
+- `make screen-calibration` runs sparams_tx and test_mode on the degraded parts in
+  tests/calibration and writes doc/screen_calibration.rst.
 
 `bash .ci/run` does both, after installing the system packages it uses, and prints
 signoff/pending. While designing, one bench at one corner runs with
@@ -255,8 +295,9 @@ signoff/pending. While designing, one bench at one corner runs with
 | flow/ | test_ctrl's OpenROAD flow settings, constraints and sign-off timing, and its gate-level SPICE writer |
 | benches/ | ngspice testbenches, the board ring and the package |
 | measure/ | measurement code run after the benches, with its tests in tests/ |
+| model/ | the error model: block simulations, the periodic solution of the circulator, Touchstone and screen calibration |
 | signoff/ | the sign-off configurations (circulator, bank), the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI |
-| mk/ | make rules for the co-simulation, the gate-level controller, the layout, the crossed corners and the screen calibration |
-| tests/ | tests of measure/, their cases, the planted faults and the screen's calibration parts |
-| doc/ | design review, design failures, layout notes, the controller notes, the screen calibration and the plots |
+| mk/ | make rules for the co-simulation, the gate-level controller, the layout, the model at every corner, the crossed corners and the screen calibration |
+| tests/ | tests of measure/ and model/, their cases, the planted faults and the screen's calibration parts |
+| doc/ | the datasheet, design review, design failures, the model, layout and controller notes, run times, the screen calibration and the plots |

@@ -122,6 +122,64 @@ The model takes them apart at typical:
   away from two phases, which a stagger trim could recover. The design keeps the stagger at
   two phases, because the stagger rows hold it there.
 
+Ground inductance
+-----------------
+
+The isolation depends as much on the package as on the bank. With the bonds of gnd_bank (four
+down-bonds of 0.4 nH, 0.1 nH together) scaled in the model, and everything else as drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gnd_bank inductance, times four bonds
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.75
+     - 1.0
+   * - typical (dB)
+     - 39.7
+     - 41.0
+     - 42.7
+     - 41.8
+     - 37.0
+     - 31.3
+     - 28.4
+   * - slow_cold (dB)
+     - 38.2
+     - 38.4
+     - 38.3
+     - 36.8
+     - 33.9
+     - 29.6
+     - 27.0
+   * - fast_cold (dB)
+     - 40.6
+     - 42.9
+     - 48.1
+     - 46.7
+     - 37.9
+     - 31.8
+     - 29.1
+
+Halving the vss bonds alone gives 33.0 dB, and removing the 2.2 pF from gnd_bank to vss or the
+path capacitance to vss gives 36.4 and 35.5 dB at typical. The paths' coupling to each other
+moves it by under 0.1 dB. The isolation peaks against the bond inductance, so a smaller
+ground inductance does not always help: without the extracted capacitance the bank gives
+43.3 dB with four bonds and 37.3 dB with a quarter of their inductance.
+
+Eight down-bonds (0.5 times) were tried on transistors, with sparams_tx on copies of the
+benches (tree of commit ef6c8a7 with the model added): 38.66 dB at typical and 35.41 dB at
+slow_cold, against 41.87 and 36.87 dB from the model, with the Tx to Ant loss at 1.84 and
+2.06 dB. The same run at typical with a 5 ps step in place of 10 ps gave 39.54 dB, so at this
+depth of cancellation the bench's step costs about 0.9 dB. The package keeps four down-bonds,
+because the model would then miss the transistors by 3.2 dB at typical, more than the 2 dB
+that model_error_db allows, and because the bonds' mutual inductance, which the package model
+leaves out, moves the operating point along the steep side of the peak. The row stands in
+signoff/pending as extracted_isolation.
+
 Ring tolerance and band
 -----------------------
 

@@ -21,7 +21,7 @@ PUMP_HZ = 1735.68e6 / 4
 SAMPLES = 1024  # gate waveform points a period
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 GATE_STEP = 0.02  # gate voltage step of the switch tables, V
-PIN_COLUMNS = [f"{part}(i(v{name}m))" for name in ("vx", "rx", "mim") for part in ("real", "imag")]
+PIN_COLUMNS = [f"{part}(i(v{name}m))" for name in ("vx", "rx", "mim", "decap") for part in ("real", "imag")]
 
 
 class BlockError(Exception):
@@ -152,7 +152,7 @@ def printed(path):
 
 # PINS AND MIM UNIT
 def pin_tables(folder, unit):
-    """Admittance of each pad with the detector off at rx, and of one MIM unit, over frequency."""
+    """Admittance of each pad with the detector off at rx, of one MIM unit and of the decoupling."""
     body = f"""vsupply vdd 0 {{vdd}}
 ven en 0 0
 vvx vx_drive 0 dc 0 ac 1
@@ -166,14 +166,17 @@ cdet det 0 10p
 vmim mim_drive 0 dc 0 ac 1
 vmimm mim_drive mim 0
 xunit mim 0 cap_cmim w={unit[0]} l={unit[1]}
+vdecap decap_drive 0 dc {{vdd}} ac 1
+vdecapm decap_drive decap 0
+xdecap decap 0 decap
 .include {os.path.join(ROOT, 'spice', 'circulator.sp')}
 .control
 set wr_singlescale
 set wr_vecnames
 ac dec 30 10meg 40g
-wrdata pins.txt real(i(vvxm)) imag(i(vvxm)) real(i(vrxm)) imag(i(vrxm)) real(i(vmimm)) imag(i(vmimm))
+wrdata pins.txt {' '.join(PIN_COLUMNS)}
 .endc"""
-    run(folder, "pins", "rf pads and detector input, one MIM unit", body)
+    run(folder, "pins", "rf pads and detector input, one MIM unit, the decoupling", body)
     return waves.read(os.path.join(folder, "pins.txt"), PIN_COLUMNS)
 
 
@@ -236,7 +239,7 @@ def main():
         "package": package,
         "pins": {"frequency": frequency.tolist(),
                  **{pin: {"real": columns[f"real(i(v{pin}m))"].tolist(), "imag": columns[f"imag(i(v{pin}m))"].tolist()}
-                    for pin in ("vx", "rx")}},
+                    for pin in ("vx", "rx", "decap")}},
         "mim": {"farads": -1 / (2 * np.pi * PUMP_HZ * impedance.imag), "esr": impedance.real, "placed": found["placed"]},
         "capacitors": found["capacitors"],
         "switches": found["switches"],

@@ -29,14 +29,14 @@ def db(value):
 # NODES
 def bank_node(name):
     """The model's node for a net of the bank's netlist."""
-    if name in ("vdd", "vss") or name.startswith(("swin", "swout", "gin", "gout")):
-        # gates sit on their drivers and vdd on the decoupling, so both are vss at RF
+    if name.startswith(("swin", "swout", "gin", "gout")):
+        # gates and last-stage inputs sit on their drivers, which hold them to a rail
         return "vss"
     return name
 
 
 def package_node(name, ports):
-    outside = {"vdd_board": GROUND, "vdd": "vss", "0": GROUND}
+    outside = {"vdd_board": GROUND, "0": GROUND}
     if name in outside:
         return outside[name]
     return name if name in ports else f"package.{name}"
@@ -89,7 +89,7 @@ def build(parameters, state="cw", scale=None, parasitics=True, gyrator=None, out
     ring_ports = ("vx", "tx", "ant", "rx")
     for name, a, b, value in parameters["ring"]:
         circuit.add(name[0], ring_node(a, ring_ports), ring_node(b, ring_ports), value * scale.get(name, 1.0))
-    package_ports = ("vss", "gnd_bank")
+    package_ports = ("vdd", "vss", "gnd_bank")
     for name, a, b, value in parameters["package"]:
         circuit.add(name[0], package_node(a, package_ports), package_node(b, package_ports), value)
     for port in PORTS:
@@ -108,12 +108,13 @@ def build(parameters, state="cw", scale=None, parasitics=True, gyrator=None, out
         return circuit
 
     pump = parameters["pump_hz"]
-    for pin in ("vx", "rx"):
+    for pin, other in (("vx", "vss"), ("rx", "vss"), ("decap", "vss")):
         table = parameters["pins"]
         admittance = complex(np.interp(pump, table["frequency"], table[pin]["real"]),
                              np.interp(pump, table["frequency"], table[pin]["imag"]))
-        circuit.add("g", pin, "vss", admittance.real)
-        circuit.add("c", pin, "vss", admittance.imag / (2 * np.pi * pump))
+        node = "vdd" if pin == "decap" else pin
+        circuit.add("g", node, other, admittance.real)
+        circuit.add("c", node, other, admittance.imag / (2 * np.pi * pump))
 
     unit = parameters["mim"]
     for a, b, count in unit["placed"]:

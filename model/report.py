@@ -31,6 +31,9 @@ def load(path):
     missing = [key for key in REQUIRED if key not in parameters]
     if missing:
         raise ParameterError(f"{path} lacks {', '.join(missing)}")
+    missing = [pin for pin in ("vx", "rx", "decap") if pin not in parameters["pins"]]
+    if missing:
+        raise ParameterError(f"{path} lacks the admittance of {', '.join(missing)}")
     for state in ("cw", "ccw", "rec"):
         gates = parameters["gates"].get(state)
         if not gates or {switch["gate"] for switch in parameters["switches"]} - set(gates):

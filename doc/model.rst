@@ -54,15 +54,17 @@ circuit is typed in.
        bank, package and decoupling), with every switch gate over the last period of each
        stagger code
    * - pins
-     - The admittance of the RF pads at vx and rx with the detector off, and of one cap_cmim
-       unit, from 10 MHz to 40 GHz
+     - The admittance of the RF pads at vx and rx with the detector off, of one cap_cmim
+       unit and of the decoupling cell, from 10 MHz to 40 GHz (the model takes each at
+       433.92 MHz as a capacitance and a conductance)
    * - netlist
      - The bank's switches, MIM units and extracted capacitances, read from the bank's
        subcircuit in ``$SIGNOFF_NETLIST``. The ring and the package are read from their decks
        (benches/ring.sp, benches/package.sp)
 
-The decoupling ties vdd to vss at RF (762 pF is 0.5 Ω at 433.92 MHz), and the switch gates sit
-on their last stages, so both are taken as vss.
+vdd reaches the board through its bond wires and vss through its down-bonds, with the
+decoupling cell between them. The switch gates and the last stages' inputs sit on their
+drivers, so they are taken as vss.
 
 Results at typical
 ------------------

@@ -1,4 +1,4 @@
-"""The circulator as the board ring, the package and the commutated bank, by harmonic transfer.
+"""The circulator as the board ring, the package and the commutated bank.
 
 The staggered network follows "Magnetic-free non-reciprocity based on staggered commutation"
 (Reiskarimian and Krishnaswamy), section "Phase non-reciprocity through staggered commutation":
@@ -18,7 +18,6 @@ Z0 = 50.0
 PORTS = ("tx", "ant", "rx")
 HARMONICS = 40
 STEPS = 2048
-BOLTZMANN_T0 = 1.380649e-23 * 290.0
 RING_PARTS = ("l1", "l2", "l3", "cvx", "ctx", "cant", "crx")
 
 

@@ -140,21 +140,3 @@ def inductor(henries):
         reactance = 2j * np.pi * np.asarray(frequency) * henries
         return np.where(reactance == 0, 1e12, 1 / np.where(reactance == 0, 1, reactance))
     return admittance
-
-
-def tabulated(frequency_hz, admittance):
-    """Admittance interpolated over |f| from a table, conjugated at negative frequencies, zero at DC."""
-    frequency_hz = np.asarray(frequency_hz, float)
-    real = np.asarray(np.real(admittance), float)
-    # capacitance and conductance interpolate more smoothly than the admittance itself
-    farads = np.asarray(np.imag(admittance), float) / (2 * np.pi * frequency_hz)
-
-    def value(frequency):
-        frequency = np.asarray(frequency, float)
-        magnitude = np.abs(frequency)
-        if np.any(magnitude > frequency_hz[-1] * 1.0001):
-            raise ValueError(f"{magnitude.max():.4g} Hz lies above the table's {frequency_hz[-1]:.4g} Hz")
-        conductance = np.interp(magnitude, frequency_hz, real, left=0.0)
-        capacitance = np.interp(magnitude, frequency_hz, farads)
-        return conductance * (magnitude > 0) + 2j * np.pi * frequency * capacitance
-    return value

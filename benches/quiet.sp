@@ -21,6 +21,8 @@ save v(ant) v(rx) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-tran 10p 50n
+* The run ends 46 ns after run rises. At Rx the first harmonic still falls by half every two
+* periods there (the bank's slow mode), and fast_cold needs the last four periods to settle it.
+tran 10p 59.3n
 wrdata quiet.txt v(ant) v(rx) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 .endc

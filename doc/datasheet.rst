@@ -113,13 +113,15 @@ the same corner.
 
 At the rated −5 dBm (sparams_tx at typical with 0.3557 V of source EMF, ``signoff sim
 signoff/circulator.toml sparams_tx --corner typical --samples 0 --at amplitude=0.3557`` on the
-tree of commit ef6c8a7 with the changes of this step, extracted bank), the Tx to Ant loss is
-1.80 dB and the isolation 29.08 dB, within 0.02 dB of the figures at −10 dBm. The switches
+tree of commit ef6c8a7 with the model and the controller's gates added, extracted bank), the
+Tx to Ant loss is 1.80 dB and the isolation 29.08 dB, within 0.02 dB of the figures at
+−10 dBm. The switches
 see little of the Tx swing, because Rx, beside the bank, is where a Tx drive cancels.
 
-The clock feedthrough at Rx is higher than at Ant, because rx is a pad of the bank. The
-schematic bank gave about −42 dBm at 8 × 433.92 MHz there. It is not a row of the
-specification and is listed for the receiver's design.
+The clock feedthrough at Rx is much higher than at Ant, because rx is a pad of the bank. In
+quiet with the extracted bank it reaches −25.5 dBm at typical and −22.3 dBm at fast_cold, at
+8 × 433.92 MHz (3.47 GHz). It is not a row of the specification and is listed for the receiver's
+design, which must reject 3.47 GHz at its input.
 
 Board ring and its tolerance
 ----------------------------

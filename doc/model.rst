@@ -69,9 +69,8 @@ drivers, so they are taken as vss.
 Results at typical
 ------------------
 
-From ``signoff sim signoff/circulator.toml model --corner typical`` on the tree of commit ef6c8a7
-with this change (extracted bank), against sparams_tx and sparams_ant of the clean-clone CI of
-commit 2c4cccb.
+From the clean-clone CI of commit 221d963, where the model bench and the transistor benches
+ran on the same tree (extracted bank).
 
 .. list-table::
    :header-rows: 1
@@ -80,20 +79,20 @@ commit 2c4cccb.
      - Model
      - Transistors
    * - Tx to Rx isolation (dB)
-     - 28.37
-     - 29.1
+     - 28.38
+     - 29.07 (sparams_tx)
    * - Tx to Ant loss (dB)
      - 1.78
-     - 1.80
+     - 1.80 (sparams_tx)
    * - Ant to Rx loss (dB)
      - 1.58
-     - 1.68
+     - 1.68 (sparams_ant)
    * - Ant to Tx isolation (dB)
      - 16.5
-     - 15.5 to 18.3 over the corners
+     - 16.1 (sparams_ant), 15.5 to 18.3 over the corners
    * - Image at Ant below direct (dB), nominal
-     - 87.7
-     - 54.6 worst of six mismatch samples
+     - 86.6
+     - 92.8 nominal, 54.9 worst of six mismatch samples
    * - Rx counter-clockwise over clockwise (dB)
      - 25.2
      - 24.9 (test_mode)
@@ -101,7 +100,7 @@ commit 2c4cccb.
      - 1.48
      - none (no periodic noise analysis)
 
-The model's isolation lies 0.7 dB under the transistors', inside the 2 dB that the
+The model's isolation lies 0.69 dB under the transistors', inside the 2 dB that the
 specification allows. The nominal model has no mismatch, so its image term only shows the
 finite-N conversion. The image in the transistor runs comes from the mismatch samples.
 
@@ -243,8 +242,9 @@ Other corners
 -------------
 
 ``make model-corners`` ran the bench at the four corners on the tree of commit ef6c8a7 with
-this change (extracted bank). The transistor figures are those of the clean-clone CI of commit
-2c4cccb.
+the model added (extracted bank), before the decoupling entered the model, which moved the
+typical isolation by 0.01 dB. The transistor figures are those of the clean-clone CI of
+commit 221d963.
 
 .. list-table::
    :header-rows: 1
@@ -257,25 +257,25 @@ this change (extracted bank). The transistor figures are those of the clean-clon
      - Ant to Tx isolation, model (dB)
    * - typical
      - 28.37
-     - 29.1
+     - 29.07
      - 1.78, 1.80
      - 1.58, 1.68
      - 16.5
    * - slow_hot
      - 27.18
-     - 28.3
+     - 28.33
      - 2.27, 2.32
      - 1.24, 1.33
      - 18.6
    * - slow_cold
      - 27.05
-     - 28.0
+     - 28.00
      - 2.02, 2.07
      - 1.33, 1.42
      - 17.8
    * - fast_cold
      - 29.07
-     - 29.4
+     - 29.42
      - 1.63, 1.64
      - 1.73, 1.81
      - 15.8

@@ -32,12 +32,12 @@ ground pin of their own.
 ## Results
 
 Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of
-commit 09c9a31, and the run on commit 2c4cccb gave the same worst-case figures (verdict
-SIGNOFF OPEN for the circulator, everything that failed on the pending list, and SIGNOFF
-PASS for the bank). The bank is the extracted layout, with its fingers merged back to one
-device each; the other cells are schematics, the controller is co-simulated from its RTL,
-the supply comes through the package, and the drive is -10 dBm. The mismatch rows take the
-six fixed samples at typical.
+commit 221d963 (verdict SIGNOFF OPEN for the circulator, everything that failed on the
+pending list, and SIGNOFF PASS for the bank). The bank is the extracted layout, with its
+fingers merged back to one device each. The other cells are schematics, the controller runs
+as kit standard cells in quiet and phase_gen and is co-simulated from its RTL elsewhere, the
+supply comes through the package, and the drive is -10 dBm. The mismatch rows take the six
+fixed samples at typical. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -45,40 +45,49 @@ six fixed samples at typical.
 | Ant to Rx loss (dB), sparams_ant | at most 4.0 | 1.68 | 1.33 | 1.42 | 1.81 |
 | Tx to Rx isolation (dB), sparams_tx | at least 20 | 29.1 | 28.3 | 28.0 | 29.4 |
 | Isolation, worst of six mismatch samples (dB) | at least 18 | 28.8 | | | |
-| Image at Ant below direct, worst of six samples (dB) | at least 35 | 54.6 | | | |
+| Image at Ant below direct, worst of six samples (dB) | at least 35 | 54.9 | | | |
 | Clock feedthrough at Ant, worst harmonic (dBm), quiet | at most -45 | -67.8 | -71.8 | -71.3 | -64.6 |
-| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 64.3 | 44.6 | 72.7 | 52.6 |
-| Supply power, circulating (mW), quiet | at most 15 | 6.39 | 4.91 | 4.93 | 8.19 |
+| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 64.5 | 45.1 | 73.4 | 52.7 |
+| Supply power, circulating, controller as gates (mW), quiet | at most 15 | 6.60 | 5.06 | 5.09 | 8.44 |
 | Isolation, stretch (dB) | at least 30 | **29.1** | | | |
 | Circulation, Ant over Rx for a Tx drive (dB), sparams_tx | at least 15 | 27.3 | 26.0 | 25.9 | 27.8 |
 | Reversal, Rx counter-clockwise over clockwise (dB), test_mode | at least 15 | 24.9 | 23.0 | 23.0 | 25.6 |
-| Screen (own row), test_mode | at most 0.027 | **0.061** | **0.079** | **0.072** | **0.102** |
+| Isolation from the error model at typical (dB), model | at least 20, within 2 of sparams_tx | 28.38 (0.69 under) | | | |
+| Self-checking testbench failures, reset test unknown outputs, logic | 0, 0 | 0, 0 | | | |
+| Controller slack at the slow and fast Liberty corners, 5% derate (ns), flow | at least 0 | 0.247, 0.075 | | | |
+| Controller route violations, flow | 0 | 0 | | | |
+| Screen (own row), test_mode | at most 0.027 | **0.061** | **0.078** | **0.071** | **0.101** |
 | Mode sequence errors (own row), test_mode | 0 | 0 | 0 | 0 | 0 |
-| Supply droop (mV) (own row), quiet | at most 20 | 3.99 | 3.72 | 3.61 | 4.92 |
+| Supply droop (mV) (own row), quiet | at most 20 | 4.28 | 3.74 | 3.59 | 5.15 |
 | Chip capacitance at vx, rx against the ring (%) (own rows), pin_cap | within 2 | 0.03, 0.03 | | | |
 | Detector gain K (1/V²) (own row), detector | at least 30 | 59.0 | 41.8 | 68.0 | 85.3 |
 | Detector block step, 46 against 3.5 mV peak (mV) (own row) | at least 10 | 61.3 | 43.5 | 70.7 | 88.6 |
 | Detector drift between the two passes (mV) (own row) | within 0.1 | 0.0000 | 0.0001 | 0.0003 | 0.0000 |
-| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.74 | 3.74 | 4.37 | 0.29 |
-| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 259.1 to 260.0 | 252.3 to 254.6 | 251.4 to 255.2 | 255.3 to 255.7 |
-| Width spread (ps) (own row), phase_gen | at most 5 | 0.97 | 2.34 | 3.85 | 0.47 |
-| Least gap between phases (ps) (own row), phase_gen | at least 13 | 28.1 | 33.1 | 32.3 | 32.4 |
-| Worst stagger error, six samples (ps) (own row) | at most 5 | **9.19** | | | |
-| Pulse width, six samples (ps) (own rows) | 250 to 275 | **241.6** to 274.7 | | | |
-| Width spread, six samples (ps) (own row) | at most 5 | **29.7** | | | |
-| Least gap, six samples (ps) (own row) | at least 13 | **10.4** | | | |
+| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.76 | 3.91 | 4.53 | 0.25 |
+| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 259.1 to 260.2 | 252.0 to 254.7 | 251.1 to 255.3 | 255.3 to 255.7 |
+| Width spread (ps) (own row), phase_gen | at most 5 | 1.11 | 2.73 | 4.22 | 0.48 |
+| Least gap between phases (ps) (own row), phase_gen | at least 13 | 28.0 | 33.0 | 32.2 | 32.4 |
+| Worst stagger error, six samples (ps) (own row) | at most 5 | **9.21** | | | |
+| Pulse width, six samples (ps) (own rows) | 250 to 275 | **241.5** to 274.6 | | | |
+| Width spread, six samples (ps) (own row) | at most 5 | **29.8** | | | |
+| Least gap, six samples (ps) (own row) | at least 13 | **10.7** | | | |
+| Divide errors, swing and quadrature at 1.3 times the clock (own rows), div2_margin | 0, at least 90%, at most 4° | | 0, 99.7%, 0.46° | 0, 99.8%, 0.50° | |
 | Path capacitance spread (%) (signoff/bank.toml) | at most 0.5 | 0.142 | 0.093 | 0.112 | 0.176 |
 
 Phase timing is read at each corner's switch threshold less 0.1 V (0.326, 0.346, 0.421 and
 0.312 V). Figures in bold miss their limit and stand in signoff/pending with their
-causes. The supply power leaves test_ctrl out, because the controller is co-simulated; its
-output buffers are included.
+causes. All four planted faults are caught: the detector's enable polarity (detector_gain),
+the output set wired three phases late (the model's isolation falls to 4.0 dB), the dwell
+counter compared one count early (logic failures) and a missing drain via in the bank's
+layout (LVS).
 
 The extracted bank gives 29.1 dB of isolation at typical where the schematic bank gives
-47.5 dB with the same ring (commit 9699943). Magic's capacitance from the bottom plates and from each path to
-the substrate couples the bank into vss (doc/failures.rst), so the stretch row is missed.
-The screen reads 0.06 to 0.10, above its uncalibrated limit, because the detector also
-squares the commutation's sidebands at rx (see Test mode and the screen).
+47.5 dB with the same ring (commit 9699943). The error model traces the loss to Magic's
+capacitance from the bottom plates and the paths to vss working against the package's
+ground inductance (doc/model.rst), so the stretch row is missed. The screen reads 0.06 to
+0.10, above its uncalibrated limit, because the detector also squares the commutation's
+sidebands at rx (see Test mode and the screen). The clock feedthrough at Rx, which has no
+row, is -25.5 dBm at typical and -22.3 dBm at fast_cold, both at 8 × 433.92 MHz (quiet).
 
 Beyond the locked corners, `make crossed-corners` ran each block's shortest bench once with
 supply, temperature and passives crossed against the process (doc/crossed_corners.rst).
@@ -112,7 +121,7 @@ not finish within signoff's 30 minutes, so it was not compared.
 ![Test mode](doc/test_mode.png)
 
 The plots are made by `build/venv/bin/python doc/plots.py RUNS` from the typical runs of
-phase_gen, sparams_tx and test_mode in the clean-clone CI of commit 09c9a31 (extracted
+phase_gen, sparams_tx and test_mode in the clean-clone CI of commit 221d963 (extracted
 bank). The layout is in doc/layout.rst.
 
 ## Ports
@@ -160,14 +169,15 @@ CI runs it at typical.
 
 | Corner | Isolation, model (dB) | Isolation, transistors (dB) |
 |---|---|---|
-| typical | 28.37 | 29.1 |
-| slow_hot | 27.18 | 28.3 |
-| slow_cold | 27.05 | 28.0 |
-| fast_cold | 29.07 | 29.4 |
+| typical | 28.38 | 29.07 |
+| slow_hot | 27.18 | 28.33 |
+| slow_cold | 27.05 | 28.00 |
+| fast_cold | 29.07 | 29.42 |
 
-The model column is from `make model-corners` on the tree of commit ef6c8a7 with the model
-added, and the transistor column from the clean-clone CI of commit 2c4cccb (both with the
-extracted bank). An ideal gyrator in the same ring gives 28.5 dB, the bank without its
+The typical row is the clean-clone CI of commit 221d963. The other model figures are from
+`make model-corners` on the tree of commit ef6c8a7 with the model added, before the
+decoupling entered the model, which moved the typical figure by 0.01 dB; their transistor
+figures are from the same CI (all with the extracted bank). An ideal gyrator in the same ring gives 28.5 dB, the bank without its
 extracted wiring capacitance 43.3 dB, and the output set 30 to 40 ps later than two phases
 31.7 to 32.5 dB. Any one ring part off by 2% leaves 26.4 to 29.9 dB at typical. The
 Ant-to-Rx noise figure is 1.5 dB at typical, an estimate from the model's harmonic transfer
@@ -222,33 +232,36 @@ state.
 
 ## CPU time
 
-The tally below is `doc/run_times.py`, which .ci/run prints after each `signoff run`, from
-the clean-clone CI of commit 2c4cccb on this 8-core machine. Each run is one
-single-threaded ngspice process and signoff ran no more of them than there are cores, so a
-run's wall time stands for its CPU time. The whole of .ci/run took 2725 s.
+.ci/run times each `signoff run` with `/usr/bin/time` and prints `doc/run_times.py` after it.
+In the clean-clone CI of commit 221d963 on this 8-core machine, `signoff run
+signoff/circulator.toml` took 144.4 CPU-min (user and system time of every process) in
+26.3 min of wall time, and signoff/bank.toml 0.7 CPU-min. The whole of .ci/run took 1643 s.
+That is under the aim of 200 CPU-min; on a 2-core machine the runs would take about 73
+minutes. The tally below is each run's wall time, which is longer than its CPU time where
+runs shared the machine (177.5 min in all).
 
 | Runs | Simulated time | Each | Sum |
 |---|---|---|---|
-| sparams_tx, four corners and six samples | 139 ns | 9.1 to 13.4 min | 103.0 min |
-| test_mode, four corners | 268 ns | 17.1 to 21.9 min | 75.9 min |
-| sparams_ant, four corners | 139 ns | 10.5 to 13.1 min | 46.1 min |
-| phase_gen, four corners and six samples | 29.5 ns | 2.9 to 3.4 min | 30.8 min |
-| quiet, four corners | 50 ns | 3.0 to 3.9 min | 13.7 min |
-| detector, four corners, and again under the planted fault | 316.5 ns | 0.5 to 0.6 min | 4.3 min |
-| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.1 min |
-| all | | | 274 min |
+| sparams_tx, four corners and six samples | 134.4 ns | 3.7 to 5.2 min | 45.4 min |
+| phase_gen, four corners and six samples, controller as gates | 29.5 ns | 3.7 to 4.4 min | 41.6 min |
+| test_mode, four corners | 261.1 ns | 7.6 to 9.3 min | 33.1 min |
+| quiet, four corners, controller as gates | 59.3 ns | 5.1 to 6.5 min | 23.2 min |
+| sparams_ant, four corners | 134.4 ns | 3.7 to 4.9 min | 17.0 min |
+| div2_margin, slow_hot and slow_cold | 24 ns | 2.9 to 3.0 min | 5.9 min |
+| model at typical (four decks and the solution), and again under its planted fault | | 3.5 to 4.8 min | 8.3 min |
+| detector, four corners, and again under its planted fault | 316.5 ns | 0.2 to 0.3 min | 1.8 min |
+| flow (OpenROAD, one thread), logic and its fault | | 0.1 to 1.4 min | 1.6 min |
+| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.0 min |
+| all | | | 177.9 min |
 
-That is over the aim of 200 CPU-min and stands in signoff/pending (cpu_time): on a 2-core
-machine the runs alone would take about 137 minutes. The 10 ps step took 40% of the time
-points out of the S-parameter runs. test_mode doubled when it gained its Tx-off pass, and
-the S-parameter runs grew by 9 ns so that b0 settles before the drive starts.
-
-Since that CI, the S-parameter drives start 4.6 ns sooner (134.4 ns a run) and test rises
-6.9 ns sooner in test_mode (261.1 ns a run), with every figure within its tolerance of the
-unchanged benches at typical and slow_cold. That saves an estimated 16 to 19 CPU-min. The
-bank's slow mode (6.2 ns at typical) sets the length of both drives, and the detector's
-settling sets the dwell, so neither could be shortened (Run time of the long benches,
-sections What limits the run length and Candidates).
+Every run uses the KLU solver (`method=gear klu`). With the controller as about 900 more
+transistors, quiet took 14.1 min with Sparse and 4.1 min with KLU, with the same figures to
+every digit, and sparams_tx at typical took 3.6 min against 4.8 min with Sparse on the
+shared machine (doc/run_time.rst). The drives
+of sparams_tx and sparams_ant start 4.6 ns sooner and test rises 6.9 ns sooner in
+test_mode than in the previous tally. The bank's slow mode (6.2 ns at typical) sets the
+length of both drives, and the detector's settling sets the dwell, so neither could be
+shortened further (doc/run_time.rst).
 
 ## Building and signing off
 

@@ -31,6 +31,7 @@ include mk/calibration.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 cosim: $(COSIM_PRODUCTS)
 

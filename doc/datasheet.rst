@@ -213,6 +213,15 @@ reciprocal and clockwise states holds its 10 mV row at every corner.
 
 .. image:: test_mode.png
 
+The detector follows a square law up to about 46 mV peak at rx (1000 mV² above the 3.5 mV
+reference), where its gain K is 42 to 85 per V² over the corners, and compresses above
+80 mV peak (``make detector-transfer``: the detector bench at typical, slow_hot and
+fast_cold with its larger input at 10 to 160 mV peak, tree of commit 4172a75, schematic
+detector from a 50 Ω source). In test mode at −10 dBm the reciprocal reading lies 56 mV
+above its offset at typical, inside the square-law range.
+
+.. image:: detector_transfer.png
+
 Layout
 ------
 
@@ -224,6 +233,7 @@ Plots
 -----
 
 band.png and ring_tolerance.png are made by doc/model_plots.py from the model's parameters at
-typical. test_mode.png, ports.png and phases.png are made by doc/plots.py from the typical
-runs of a signoff run (transistors, extracted bank). bank_layout.png is made by
+typical in the clean-clone CI of commit 221d963. detector_transfer.png is made by
+doc/detector_transfer.py from ``make detector-transfer``. test_mode.png, ports.png and phases.png are made by doc/plots.py from the typical
+runs of the same CI (transistors, extracted bank). bank_layout.png is made by
 doc/bank_layout.py from the drawn bank.

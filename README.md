@@ -287,6 +287,7 @@ are make targets outside CI, whose results are recorded in doc/:
 - `make model-corners` runs the model bench at the four corners, `make touchstone` writes
   build/touchstone/circulator_CORNER.s3p across the ISM band from it, and
   `make model-calibration` gives the screen against isolation (doc/model.rst).
+- `make detector-transfer` sweeps the detector bench's input for the datasheet's transfer plot.
 - `make crossed-corners` runs each block's shortest bench at the crossed corners of
   corners/crossed.toml (doc/crossed_corners.rst).
 - `make screen-calibration` runs sparams_tx and test_mode on the degraded parts in

@@ -35,14 +35,12 @@ def main(argv=None):
     parser.add_argument("parameters", nargs="+", help="parameters.json of each corner")
     parser.add_argument("--plot", help="PNG of screen against isolation")
     args = parser.parse_args(argv)
-    curves = {}
-    for path in args.parameters:
-        try:
-            parameters = report.load(path)
-        except report.ParameterError as error:
-            print(f"calibration: {error}", file=sys.stderr)
-            return 1
-        curves[parameters.get("corner") or path] = sweep(parameters)
+    try:
+        sets = report.load_all(args.parameters)
+    except report.ParameterError as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        return 1
+    curves = {parameters.get("corner") or path: sweep(parameters) for path, parameters in zip(args.parameters, sets)}
     print("corner,output_delay_ps,isolation_db,screen_f0,screen_all_harmonics")
     for corner, rows in curves.items():
         for delay, isolation, screen_f0, screen_all in rows:

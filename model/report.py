@@ -47,6 +47,10 @@ def load(path):
     return parameters
 
 
+def load_all(paths):
+    return [load(path) for path in paths]
+
+
 def solver(parameters, **options):
     return Solver(circulator.build(parameters, **options))
 

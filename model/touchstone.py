@@ -18,13 +18,13 @@ def main(argv=None):
     parser.add_argument("parameters", nargs="+", help="parameters.json of each corner")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    try:
+        sets = report.load_all(args.parameters)
+    except report.ParameterError as error:
+        print(f"touchstone: {error}", file=sys.stderr)
+        return 1
     os.makedirs(args.out, exist_ok=True)
-    for path in args.parameters:
-        try:
-            parameters = report.load(path)
-        except report.ParameterError as error:
-            print(f"touchstone: {error}", file=sys.stderr)
-            return 1
+    for parameters in sets:
         corner = parameters.get("corner") or "unnamed"
         solver = Solver(circulator.build(parameters, state="cw"))
         matrices = np.array([circulator.matrix(solver, frequency) for frequency in BAND_HZ])

@@ -276,3 +276,14 @@ against 0.45 with one buffer input as the load. The controller now takes its clo
 one sg13g2_buf_2, as the flow's clock tree does. The first version of that buffer had its
 pins swapped and drove i4 from an undriven net (5.2 degrees and 94% swing), and the bench
 caught it. Connected right, the error is 0.46 to 0.50 degrees.
+
+Phase timing under mismatch
+---------------------------
+
+In the six fixed samples the switch-gate pulses spread by up to 29.8 ps against 5 ps, with
+9.2 ps of skew. No block dominates the error (doc/phase_mismatch.rst). Five attempts on
+copies of the schematics failed: single-finger instances changed nothing, three times the
+gate area cut the error only 1.4 times for 4.5 mW, retiming the outputs with the pair
+gates narrowed the pulses to 218 ps, and taking the edges from clk and clkb met skew, width
+and gap but left 7.6 to 13.7 ps of spread, cut a pulse at the slow corners and drew
+17.6 mW at fast_cold. None was adopted, and the four rows stay in signoff/pending.

@@ -32,8 +32,9 @@ ground pin of their own.
 ## Results
 
 Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of
-commit 221d963 (verdict SIGNOFF OPEN for the circulator, everything that failed on the
-pending list, and SIGNOFF PASS for the bank). The bank is the extracted layout, with its
+commit 221d963, and the run on commit 3a34957 gave the same figures (verdict SIGNOFF OPEN
+for the circulator, everything that failed on the pending list, and SIGNOFF PASS for the
+bank). The bank is the extracted layout, with its
 fingers merged back to one device each. The other cells are schematics, the controller runs
 as kit standard cells in quiet and phase_gen and is co-simulated from its RTL elsewhere, the
 supply comes through the package, and the drive is -10 dBm. The mismatch rows take the six
@@ -233,26 +234,28 @@ state.
 ## CPU time
 
 .ci/run times each `signoff run` with `/usr/bin/time` and prints `doc/run_times.py` after it.
-In the clean-clone CI of commit 221d963 on this 8-core machine, `signoff run
-signoff/circulator.toml` took 144.4 CPU-min (user and system time of every process) in
-26.3 min of wall time, and signoff/bank.toml 0.7 CPU-min. The whole of .ci/run took 1643 s.
-That is under the aim of 200 CPU-min; on a 2-core machine the runs would take about 73
-minutes. The tally below is each run's wall time, which is longer than its CPU time where
-runs shared the machine (177.5 min in all).
+In the clean-clone CI of commit 3a34957 on this 8-core machine, `signoff run
+signoff/circulator.toml` took 182.3 CPU-min (user and system time of every process) in
+30.7 min of wall time, and signoff/bank.toml 0.8 CPU-min. The whole of .ci/run took 1928 s.
+The same benches took 144.4 CPU-min in 26.3 min in the CI of commit 221d963, so the
+machine's speed moves the sum by about a quarter. Both are under the aim of 200 CPU-min;
+on a 2-core machine the runs would take about 72 to 92 minutes. The tally below is each
+run's wall time in the CI of commit 3a34957, which is longer than its CPU time because
+eight runs shared the machine (194.3 min in all).
 
 | Runs | Simulated time | Each | Sum |
 |---|---|---|---|
-| sparams_tx, four corners and six samples | 134.4 ns | 3.7 to 5.2 min | 45.4 min |
-| phase_gen, four corners and six samples, controller as gates | 29.5 ns | 3.7 to 4.4 min | 41.6 min |
-| test_mode, four corners | 261.1 ns | 7.6 to 9.3 min | 33.1 min |
-| quiet, four corners, controller as gates | 59.3 ns | 5.1 to 6.5 min | 23.2 min |
-| sparams_ant, four corners | 134.4 ns | 3.7 to 4.9 min | 17.0 min |
-| div2_margin, slow_hot and slow_cold | 24 ns | 2.9 to 3.0 min | 5.9 min |
-| model at typical (four decks and the solution), and again under its planted fault | | 3.5 to 4.8 min | 8.3 min |
-| detector, four corners, and again under its planted fault | 316.5 ns | 0.2 to 0.3 min | 1.8 min |
-| flow (OpenROAD, one thread), logic and its fault | | 0.1 to 1.4 min | 1.6 min |
-| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.0 min |
-| all | | | 177.9 min |
+| phase_gen, four corners and six samples, controller as gates | 29.5 ns | 4.5 to 5.2 min | 49.2 min |
+| sparams_tx, four corners and six samples | 134.4 ns | 3.9 to 5.0 min | 45.3 min |
+| test_mode, four corners | 261.1 ns | 7.8 to 9.9 min | 35.3 min |
+| quiet, four corners, controller as gates | 59.3 ns | 5.5 to 7.3 min | 24.4 min |
+| sparams_ant, four corners | 134.4 ns | 3.8 to 5.0 min | 17.3 min |
+| model at typical (three decks and the solution), and again under its planted fault | | 5.2 to 5.4 min | 10.6 min |
+| div2_margin, slow_hot and slow_cold | 24 ns | 3.5 to 3.7 min | 7.2 min |
+| detector, four corners, and again under its planted fault | 316.5 ns | 0.3 min | 2.4 min |
+| flow (OpenROAD, one thread), logic and its fault | | 0.1 to 1.7 min | 1.9 min |
+| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.1 min |
+| all | | | 194.3 min |
 
 Every run uses the KLU solver (`method=gear klu`). With the controller as about 900 more
 transistors, quiet took 14.1 min with Sparse and 4.1 min with KLU, with the same figures to

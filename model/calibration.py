@@ -18,15 +18,12 @@ DELAYS_PS = (0, 10, 20, 30, 40, 60, 80, 100, 130, 160)
 
 def sweep(parameters):
     pump = parameters["pump_hz"]
-    reciprocal = Solver(circulator.build(parameters, state="rec"))
-    reference_f0 = abs(circulator.drive(reciprocal, pump, "tx")["rx"][0]) ** 2
-    reference_all = report.mean_square_at(reciprocal, "rx", pump)
+    reference, reference_all = report.rx_for_tx(Solver(circulator.build(parameters, state="rec")), pump)
     rows = []
     for delay in DELAYS_PS:
         clockwise = Solver(circulator.build(parameters, state="cw", output_delay=delay * 1e-12))
-        rx = circulator.drive(clockwise, pump, "tx")["rx"][0]
-        rows.append((delay, -circulator.db(rx), abs(rx) ** 2 / reference_f0,
-                     report.mean_square_at(clockwise, "rx", pump) / reference_all))
+        rx, all_harmonics = report.rx_for_tx(clockwise, pump)
+        rows.append((delay, -circulator.db(rx), abs(rx) ** 2 / abs(reference) ** 2, all_harmonics / reference_all))
     return rows
 
 

@@ -106,14 +106,12 @@ def build(parameters, state="cw", scale=None, parasitics=True, gyrator=None, out
             circuit.add("c", pin, GROUND, farads)
         return circuit
 
-    pump = parameters["pump_hz"]
-    for pin, other in (("vx", "vss"), ("rx", "vss"), ("decap", "vss")):
-        table = parameters["pins"]
+    pump, table = parameters["pump_hz"], parameters["pins"]
+    for pin, node in (("vx", "vx"), ("rx", "rx"), ("decap", "vdd")):
         admittance = complex(np.interp(pump, table["frequency"], table[pin]["real"]),
                              np.interp(pump, table["frequency"], table[pin]["imag"]))
-        node = "vdd" if pin == "decap" else pin
-        circuit.add("g", node, other, admittance.real)
-        circuit.add("c", node, other, admittance.imag / (2 * np.pi * pump))
+        circuit.add("g", node, "vss", admittance.real)
+        circuit.add("c", node, "vss", admittance.imag / (2 * np.pi * pump))
 
     unit = parameters["mim"]
     for a, b, count in unit["placed"]:

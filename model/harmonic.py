@@ -45,7 +45,6 @@ class Network:
         self.harmonics = harmonics
         self.branches = []  # (a, b, admittance of frequency)
         self.switches = []  # (a, b, conductance samples, capacitance samples)
-        self.couplings = []  # (row node, column node, admittance of frequency), one entry each
 
     def branch(self, a, b, admittance):
         if a != b:
@@ -56,21 +55,16 @@ class Network:
             capacitance = np.zeros(len(conductance))
         self.switches.append((a, b, np.asarray(conductance, float), np.asarray(capacitance, float)))
 
-    def couple(self, row, column, admittance):
-        """Current into row from the voltage at column, alone (a gyrator takes two of these)."""
-        self.couplings.append((row, column, admittance))
-
     def reduce(self, keep):
         """Replace every two-branch chain through a node outside keep by one series branch."""
+        switched = {node for a, b, *_ in self.switches for node in (a, b)}
         while True:
             counts = {}
             for a, b, _ in self.branches:
                 for node in (a, b):
                     counts[node] = counts.get(node, 0) + 1
-            for a, b, *_ in self.switches + self.couplings:
-                for node in (a, b):
-                    counts[node] = counts.get(node, 0) + 99
-            inner = [node for node, count in counts.items() if count == 2 and node not in keep and node != GROUND]
+            inner = [node for node, count in counts.items()
+                     if count == 2 and node not in keep and node not in switched and node != GROUND]
             if not inner:
                 return
             node = inner[0]
@@ -81,7 +75,7 @@ class Network:
 
     def nodes(self):
         found = []
-        for item in self.branches + self.switches + self.couplings:
+        for item in self.branches + self.switches:
             for node in item[:2]:
                 if node != GROUND and node not in found:
                     found.append(node)
@@ -110,20 +104,7 @@ class Network:
             block = toeplitz(fourier(conductance, self.harmonics), self.harmonics)
             block = block + 1j * omega[:, None] * toeplitz(fourier(capacitance, self.harmonics), self.harmonics)
             stamp(a, b, block)
-        for row, column, admittance in self.couplings:
-            r, c = index[row] * size, index[column] * size
-            total[r:r + size, c:c + size] += np.diag(admittance(frequencies))
         return nodes, total
-
-    def solve(self, base_hz, injections):
-        """{node: phasors over n = -K..K} for currents injected at harmonic 0 ({node: amps})."""
-        nodes, total = self.matrix(base_hz)
-        size = 2 * self.harmonics + 1
-        current = np.zeros(len(nodes) * size, dtype=complex)
-        for node, amps in injections.items():
-            current[nodes.index(node) * size + self.harmonics] += amps
-        volts = np.linalg.solve(total, current)
-        return {node: volts[k * size:(k + 1) * size] for k, node in enumerate(nodes)}
 
 
 # ELEMENTS

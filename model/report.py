@@ -55,10 +55,14 @@ def solver(parameters, **options):
     return Solver(circulator.build(parameters, **options))
 
 
-def mean_square_at(solver_, port, frequency):
-    """Mean square over a period at port for a Tx drive, averaged over the drive's phase."""
-    _, trajectory = solver_.steady(frequency, {"tx": 1 / circulator.Z0})
-    return float(np.mean(np.abs(trajectory[:, solver_.index[port]]) ** 2) / 2)
+def rx_for_tx(solver_, frequency):
+    """(wave at rx at frequency, mean square at rx over a period) for a Tx drive, from one solve.
+
+    The mean square is averaged over the drive's phase, so it holds every harmonic at rx.
+    """
+    times, trajectory = solver_.steady(frequency, {"tx": 1 / circulator.Z0})
+    wave = 2 * solver_.phasor(times, trajectory, "rx", frequency)
+    return wave, float(np.mean(np.abs(trajectory[:, solver_.index["rx"]]) ** 2) / 2)
 
 
 def figures(parameters):
@@ -68,12 +72,12 @@ def figures(parameters):
 
     counter = solver(parameters, state="ccw")
     reciprocal = solver(parameters, state="rec")
-    rx_cw = circulator.drive(clockwise, pump, "tx")["rx"][0]
-    rx_ccw = circulator.drive(counter, pump, "tx")["rx"][0]
-    rx_rec = circulator.drive(reciprocal, pump, "tx")["rx"][0]
+    rx_cw, all_cw = rx_for_tx(clockwise, pump)
+    rx_ccw, _ = rx_for_tx(counter, pump)
+    rx_rec, all_rec = rx_for_tx(reciprocal, pump)
     found["reversal_db"] = circulator.db(rx_ccw) - circulator.db(rx_cw)
     found["screen_f0"] = abs(rx_cw) ** 2 / abs(rx_rec) ** 2
-    found["screen_all_harmonics"] = mean_square_at(clockwise, "rx", pump) / mean_square_at(reciprocal, "rx", pump)
+    found["screen_all_harmonics"] = all_cw / all_rec
 
     band = [circulator.figures(clockwise, frequency) for frequency in BAND_HZ]
     for frequency, result in zip(BAND_HZ, band):

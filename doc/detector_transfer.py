@@ -6,7 +6,6 @@ run holds 3.5 mV peak and one larger amplitude at rx; the output step between th
 plotted against the difference of their mean squares.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,17 +14,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from characteristics import values
 
-VALUE = re.compile(r"^\s*(high_peak|low_peak|step_mv|gain_per_v2)\s*=\s*(\S+)")
 OUT = Path(__file__).resolve().parent / "detector_transfer.png"
 
 
 def read(run):
-    found = {}
-    for line in (run / "run.log").read_text(errors="replace").splitlines():
-        match = VALUE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = values(run)
     if "step_mv" not in found:
         raise ValueError(f"{run} printed no step_mv")
     return found

@@ -287,3 +287,13 @@ gate area cut the error only 1.4 times for 4.5 mW, retiming the outputs with the
 gates narrowed the pulses to 218 ps, and taking the edges from clk and clkb met skew, width
 and gap but left 7.6 to 13.7 ps of spread, cut a pulse at the slow corners and drew
 17.6 mW at fast_cold. None was adopted, and the four rows stay in signoff/pending.
+
+Feedthrough at Rx not settled at fast_cold
+------------------------------------------
+
+When quiet first read the clock feedthrough at Rx as well as at Ant, the clean-clone CI
+of commit b0a2866 failed at fast_cold: the first harmonic at rx moved by 14 uV between the
+two windows, above its 10 uV floor, which voided the feedthrough and droop rows there. That
+harmonic falls by half every two periods after run rises (the bank's slow mode), and the
+run ended 37 ns after it. quiet now runs to 59.3 ns, and the same check passed at every
+corner.

@@ -32,7 +32,7 @@ ground pin of their own.
 ## Results
 
 Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of
-commit 221d963, and the run on commit 3a34957 gave the same figures (verdict SIGNOFF OPEN
+commit 221d963, and the runs on commits 3a34957 and 9fa96f9 gave the same figures (verdict SIGNOFF OPEN
 for the circulator, everything that failed on the pending list, and SIGNOFF PASS for the
 bank). The bank is the extracted layout, with its
 fingers merged back to one device each. The other cells are schematics, the controller runs
@@ -234,28 +234,33 @@ state.
 ## CPU time
 
 .ci/run times each `signoff run` with `/usr/bin/time` and prints `doc/run_times.py` after it.
-In the clean-clone CI of commit 3a34957 on this 8-core machine, `signoff run
-signoff/circulator.toml` took 182.3 CPU-min (user and system time of every process) in
-30.7 min of wall time, and signoff/bank.toml 0.8 CPU-min. The whole of .ci/run took 1928 s.
-The same benches took 144.4 CPU-min in 26.3 min in the CI of commit 221d963, so the
-machine's speed moves the sum by about a quarter. Both are under the aim of 200 CPU-min;
-on a 2-core machine the runs would take about 72 to 92 minutes. The tally below is each
-run's wall time in the CI of commit 3a34957, which is longer than its CPU time because
-eight runs shared the machine (194.3 min in all).
+In the clean-clone CI of commit 9fa96f9 on this 8-core machine, `signoff run
+signoff/circulator.toml` took 196.1 CPU-min (user and system time of every process) in
+31.7 min of wall time, and signoff/bank.toml 0.9 CPU-min, 197.0 CPU-min in all against the
+aim of 200. The whole of .ci/run took 1995 s. The same benches took 144.4 CPU-min in the CI
+of commit 221d963 and 182.3 in that of commit 3a34957 with the same figures, so the
+machine's speed moves the sum by a third, and the last run came within 3 CPU-min of the
+aim. On a 2-core machine the runs would take about 72 to 99 minutes.
 
-| Runs | Simulated time | Each | Sum |
-|---|---|---|---|
-| phase_gen, four corners and six samples, controller as gates | 29.5 ns | 4.5 to 5.2 min | 49.2 min |
-| sparams_tx, four corners and six samples | 134.4 ns | 3.9 to 5.0 min | 45.3 min |
-| test_mode, four corners | 261.1 ns | 7.8 to 9.9 min | 35.3 min |
-| quiet, four corners, controller as gates | 59.3 ns | 5.5 to 7.3 min | 24.4 min |
-| sparams_ant, four corners | 134.4 ns | 3.8 to 5.0 min | 17.3 min |
-| model at typical (three decks and the solution), and again under its planted fault | | 5.2 to 5.4 min | 10.6 min |
-| div2_margin, slow_hot and slow_cold | 24 ns | 3.5 to 3.7 min | 7.2 min |
-| detector, four corners, and again under its planted fault | 316.5 ns | 0.3 min | 2.4 min |
-| flow (OpenROAD, one thread), logic and its fault | | 0.1 to 1.7 min | 1.9 min |
-| pin_cap, bank_paths (four corners) | AC only | under 0.1 min | 0.1 min |
-| all | | | 194.3 min |
+Each run's time below is its wall time in the CI of commit 9fa96f9, from the deck (or
+command) being written to its last file. Eight runs shared the machine, so these are longer
+than the CPU time and add to 209.7 min.
+
+| Bench | Runs (min) | Sum (min) |
+|---|---|---|
+| sparams_tx | typical 5.5, slow_hot 4.8, slow_cold 5.1, fast_cold 6.5, samples 1 to 6: 5.8, 5.5, 5.6, 5.8, 5.7, 5.7 | 56.0 |
+| phase_gen, controller as gates | typical 5.6, slow_hot 5.1, slow_cold 4.7, fast_cold 4.8, samples 1 to 6: 4.3, 4.1, 4.0, 4.0, 3.9, 3.8 | 44.3 |
+| test_mode | typical 10.6, slow_hot 9.1, slow_cold 9.5, fast_cold 11.4 | 40.6 |
+| quiet, controller as gates | typical 7.0, slow_hot 6.0, slow_cold 6.3, fast_cold 8.0 | 27.3 |
+| sparams_ant | typical 5.6, slow_hot 4.8, slow_cold 5.1, fast_cold 6.4 | 21.9 |
+| model (three decks and the solution) | typical 5.7, under its planted fault 4.9 | 10.6 |
+| div2_margin | slow_hot 2.7, slow_cold 2.7 | 5.4 |
+| flow (OpenROAD, one thread) | 1.7 | 1.7 |
+| detector | four corners 0.2 each, under its planted fault 0.2 each | 1.6 |
+| logic | 0.1, under its planted fault 0.1 | 0.2 |
+| pin_cap | typical 0.0 | 0.0 |
+| bank_paths (signoff/bank.toml) | four corners 0.0 each | 0.0 |
+| all | 48 runs of the circulator and 4 of the bank | 209.7 |
 
 Every run uses the KLU solver (`method=gear klu`). With the controller as about 900 more
 transistors, quiet took 14.1 min with Sparse and 4.1 min with KLU, with the same figures to

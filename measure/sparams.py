@@ -17,9 +17,28 @@ import skrf
 from . import phasor, waves
 
 PORTS = ("tx", "ant", "rx")
-# (port, 0 for S or 1 for S') of each term that a printed figure uses, for each driven port
-TERMS = {"tx": [("tx", 0), ("ant", 0), ("ant", 1), ("rx", 0), ("rx", 1)],
-         "ant": [("tx", 0), ("ant", 0), ("rx", 0)]}
+
+# PRINTED FIGURES
+# Each figure names its terms as (port, 0 for S or 1 for S') and is formed from their levels in
+# dB. Settling is judged on exactly these terms, so a term that no figure prints cannot void a run.
+FIGURES = {
+    "tx": {
+        "tx_ant_loss_db": ([("ant", 0)], lambda ant: -ant),
+        "isolation_db": ([("rx", 0)], lambda rx: -rx),
+        "image_rejection_db": ([("ant", 0), ("ant", 1)], lambda direct, image: direct - image),
+        "circulation_db": ([("ant", 0), ("rx", 0)], lambda ant, rx: ant - rx),
+        "tx_return_loss_db": ([("tx", 0)], lambda tx: -tx),
+    },
+    "ant": {
+        "ant_rx_loss_db": ([("rx", 0)], lambda rx: -rx),
+        "ant_tx_isolation_db": ([("tx", 0)], lambda tx: -tx),
+        "ant_return_loss_db": ([("ant", 0)], lambda ant: -ant),
+    },
+}
+TERMS = {drive: list(dict.fromkeys(term for terms, _ in table.values() for term in terms))
+         for drive, table in FIGURES.items()}
+
+# WINDOWS AND SETTLING
 QUIET_PERIODS = 2
 WINDOW_PERIODS = 2
 SETTLED_RELATIVE = 0.02
@@ -108,15 +127,10 @@ def db(value):
 
 
 def figures(result, drive):
-    if drive == "tx":
-        direct, image = result["ant"]
-        return {"tx_ant_loss_db": -db(direct), "isolation_db": -db(result["rx"][0]),
-                "image_rejection_db": db(direct) - db(image), "circulation_db": db(direct) - db(result["rx"][0]),
-                "tx_return_loss_db": -db(result["tx"][0]), "rx_image_db": db(result["rx"][1])}
-    if drive == "ant":
-        return {"ant_rx_loss_db": -db(result["rx"][0]), "ant_tx_isolation_db": -db(result["tx"][0]),
-                "ant_return_loss_db": -db(result["ant"][0])}
-    raise ValueError(f"no figures for a drive at {drive}")
+    if drive not in FIGURES:
+        raise ValueError(f"no figures for a drive at {drive}")
+    return {name: rule(*(db(result[port][term]) for port, term in terms))
+            for name, (terms, rule) in FIGURES[drive].items()}
 
 
 def main(argv=None):

@@ -38,7 +38,7 @@ def carrier(time, envelope, frequency=F0):
 
 def port_run(path, drive, direct, image, feedthrough, phases=(0.0, np.pi / 2), amplitude=0.2,
              start=12e-9, change=35e-9, stop=60e-9, step=2e-12, drift=0.0, time_constant=0.0,
-             startup=None):
+             startup=None, wander=None):
     """Write one run: no drive until start, amplitude*cos(w t - phase) from 50 ohm after it, with
     the first phase until change and the second after it.
 
@@ -46,19 +46,24 @@ def port_run(path, drive, direct, image, feedthrough, phases=(0.0, np.pi / 2), a
     be a list of (time, level) steps. drift scales the response by (1 + drift * t / stop) to
     imitate a run that has not settled. Each response settles with time_constant after the drive
     starts and after its phase changes, and startup maps ports to (amplitude, time constant) of a
-    feedthrough transient from t = 0.
+    feedthrough transient from t = 0. wander maps (port, 0 for S or 1 for S') to a function of
+    time that is added to that one term, to imitate a single term that has not settled.
     """
     time = np.arange(0, stop + step / 2, step)
     phase = np.where(time < change, phases[0], phases[1])
     on = time >= start
     source = np.where(on, amplitude * np.cos(2 * np.pi * F0 * time - phase), 0.0)
     first, second = (amplitude / 2 * np.exp(-1j * value) for value in phases)
+    incident = settling(time, [(start, first), (change, second)])
     columns = {"v(src)": source}
     for port in PORTS:
         def response(a):
             return direct[port] * a + image[port] * np.conj(a)
 
         envelope = settling(time, [(start, response(first)), (change, response(second))], time_constant)
+        for (place, term), added in (wander or {}).items():
+            if place == port:
+                envelope = envelope + added(time) * (np.conj(incident) if term else incident)
         b = carrier(time, envelope) * (1 + drift * time / stop)
         transient = (startup or {}).get(port, (0.0, 0.0))
         steps = feedthrough[port] if isinstance(feedthrough[port], list) else [(0.0, feedthrough[port])]

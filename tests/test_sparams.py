@@ -142,3 +142,87 @@ def test_bad_files_fail(case, tmp_path):
     if case != "missing":
         (tmp_path / "sparams.txt").write_text(open(source).read())
     assert sparams.main(["--drive", "tx", "--folder", str(tmp_path)]) == 1
+
+
+# PRINTED TERMS
+TX_DIRECT = {"tx": 0.1 + 0j, "ant": 0.785 * np.exp(-1j * 1.2), "rx": 0.03j}
+TX_IMAGE = {"tx": 0.002 + 0j, "ant": 0.0044j, "rx": 1e-4 + 0j}
+ANT_DIRECT = {"tx": 0.15 + 0j, "ant": 0.08j, "rx": 0.8 * np.exp(1j * 2.0)}
+ANT_IMAGE = {"tx": 0.001j, "ant": 0.003 + 0j, "rx": 0.002 + 0j}
+NETWORKS = {"tx": (TX_DIRECT, TX_IMAGE), "ant": (ANT_DIRECT, ANT_IMAGE)}
+JUDGED = {"tx": {("tx", 0), ("ant", 0), ("ant", 1), ("rx", 0)}, "ant": {("tx", 0), ("ant", 0), ("rx", 0)}}
+SPAN = sparams.WINDOW_PERIODS * PERIOD
+
+
+def wandering(folder, drive, port, term, change_per_window, change=35e-9):
+    """A term that moves linearly by change_per_window from one window to the next.
+
+    Under each drive it passes its nominal value at the centre of that drive's later window, so
+    the result and the relative part of the allowance are those of the nominal value. A term that
+    differed between the two drives' windows would also enter the other term of its port.
+    """
+    path = folder / "windows.txt"
+    port_run(path, drive, ZERO, ZERO, ZERO, change=change)
+    time, columns = waves.read(path)
+    first, second = sparams.parts(time, columns["v(src)"])[1:]
+    centres = (first[1] + SPAN / 2, second[1] + SPAN / 2)
+    rate = change_per_window / SPAN
+    return {(port, term): lambda time: rate * (time - np.where(time < change, *centres))}
+
+
+def allowance(value):
+    return sparams.SETTLED_RELATIVE * abs(value) + sparams.SETTLED_FLOOR
+
+
+def test_judged_terms_are_those_printed():
+    assert {drive: set(terms) for drive, terms in sparams.TERMS.items()} == JUDGED
+
+
+@pytest.mark.parametrize("drive", ["tx", "ant"])
+def test_figures_read_exactly_the_judged_terms(drive):
+    direct, image = NETWORKS[drive]
+    result = {port: (direct[port], image[port]) for port in PORTS}
+    plain = sparams.figures(result, drive)
+    for port in PORTS:
+        for term in (0, 1):
+            moved = dict(result)
+            moved[port] = tuple(value * 3 if n == term else value for n, value in enumerate(result[port]))
+            changed = sparams.figures(moved, drive) != plain
+            assert changed == ((port, term) in JUDGED[drive]), (port, term)
+
+
+def test_unprinted_image_at_rx_may_drift(tmp_path, capsys):
+    # S' at rx moves by 10 times its allowance from one window to the next while the printed terms stay put
+    wander = wandering(tmp_path, "tx", "rx", 1, 10 * allowance(TX_IMAGE["rx"]))
+    result = measured(tmp_path, "tx", TX_DIRECT, TX_IMAGE, FEEDTHROUGH, wander=wander)
+    for port, term in JUDGED["tx"]:
+        assert abs(result[port][term] - (TX_DIRECT, TX_IMAGE)[term][port]) < 1e-4, (port, term)
+
+    assert sparams.main(["--drive", "tx", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["tx_ant_loss_db", "isolation_db", "image_rejection_db", "circulation_db",
+                             "tx_return_loss_db"]
+    assert float(printed["isolation_db"]) == pytest.approx(-20 * np.log10(0.03), abs=0.01)
+
+
+@pytest.mark.parametrize("drive, port, term", [(drive, port, term) for drive in ("tx", "ant")
+                                               for port, term in sorted(JUDGED[drive])])
+@pytest.mark.parametrize("share, fails", [(0.97, False), (1.03, True)])
+def test_printed_term_change_at_the_limit(tmp_path, drive, port, term, share, fails):
+    direct, image = NETWORKS[drive]
+    nominal = (direct, image)[term][port]
+    wander = wandering(tmp_path, drive, port, term, share * allowance(nominal))
+    if fails:
+        label = "S'" if term else "S"
+        with pytest.raises(sparams.UnsettledError, match=f"^{label} at {port} moved"):
+            measured(tmp_path, drive, direct, image, FEEDTHROUGH, wander=wander)
+    else:
+        result = measured(tmp_path, drive, direct, image, FEEDTHROUGH, wander=wander)
+        assert abs(result[port][term] - nominal) < 0.05 * allowance(nominal)
+
+
+@pytest.mark.parametrize("drive", ["tx", "ant"])
+def test_printed_figures_carry_no_image_at_rx(drive):
+    direct, image = NETWORKS[drive]
+    figures = sparams.figures({port: (direct[port], image[port]) for port in PORTS}, drive)
+    assert "rx_image_db" not in figures

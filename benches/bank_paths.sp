@@ -3,7 +3,7 @@ bank_paths: capacitance of each path through its own switch at 433.92 MHz, less 
 vdd vdd 0 {vdd}
 
 * a last-stage input held high keeps its switch open
-xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd 0 0 bank
+xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd 0 bank
 vgin0 gin0 0 {vdd}
 vgin1 gin1 0 {vdd}
 vgin2 gin2 0 {vdd}

@@ -10,7 +10,7 @@
 * The board's supply and ground reach the die through the package. The ring, the ports and
 * every source stay on the board's ground.
 vdd vdd_board 0 {vdd}
-xpackage vdd_board vdd vss gnd_bank package
+xpackage vdd_board vdd vss vx vx_pad rx rx_pad gnd_det package
 
 * CLOCK
 vclkp clkp_source 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk-edge} {1/fclk})
@@ -25,7 +25,7 @@ cdet det 0 10p
 cmode1 mode1 0 1p
 cmode0 mode0 0 1p
 
-xdut clkp clkn dir test vx rx det mode1 mode0 vdd vss gnd_bank circulator
+xdut clkp clkn dir test vx_pad rx_pad det mode1 mode0 vdd vss gnd_det circulator
 xring vx tx ant rx ring
 
 * DIVIDER START STATE

@@ -3,7 +3,7 @@ phase_gen and driver chain at the switch gates, three staggers
 * SUPPLY
 .include package.sp
 Vdd vdd_board 0 {vdd}
-Xpackage vdd_board vdd vss gnd_bank package
+Xpackage vdd_board vdd vss vx vx_pad rx rx_pad gnd_det package
 Xdecap vdd vss decap
 
 * CLOCK 1735.68 MHz
@@ -49,7 +49,7 @@ Xdrvout4 pout4 gout4 vdd vss driver
 Xdrvout5 pout5 gout5 vdd vss driver
 Xdrvout6 pout6 gout6 vdd vss driver
 Xdrvout7 pout7 gout7 vdd vss driver
-Xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss gnd_bank bank
+Xbank vx_pad rx_pad gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss bank
 
 * CONTROLLER
 * The gate-level controller hangs on i4 with test and dir tied low, so that i4 carries its real

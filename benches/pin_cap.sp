@@ -1,20 +1,20 @@
-pin_cap: capacitance at the vx and rx pins at 433.92 MHz, every switch open, detector off
+pin_cap: capacitance at the vx and rx board nodes through the RF bonds at 433.92 MHz, every switch open, detector off
 
 .include ../spice/circulator.sp
 .include ring.sp
 .include package.sp
 
 vdd vdd_board 0 {vdd}
-xpackage vdd_board vdd vss gnd_bank package
+xpackage vdd_board vdd vss vx vx_pad rx rx_pad gnd_det package
 xdecap vdd vss decap
 
 * every last-stage input high holds every switch gate low
-xbank vx rx vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss gnd_bank bank
-xdetector rx en det vdd vss detector
+xbank vx_pad rx_pad vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss bank
+xdetector rx_pad en det vdd gnd_det detector
 ven en 0 0
 cdet det 0 10p
-xpadvx vx vdd vss rf_pad
-xpadrx rx vdd vss rf_pad
+xpadvx vx_pad vdd vss rf_pad
+xpadrx rx_pad vdd vss rf_pad
 
 * the chip capacitance that the board ring assumes, read back in the control block
 cassumedvx assumed 0 {ring_vx_chip}

@@ -23,6 +23,8 @@ set wr_vecnames
 set xtrtol=7
 * The run ends 46 ns after run rises. At Rx the first harmonic still falls by half every two
 * periods there (the bank's slow mode), and fast_cold needs the last four periods to settle it.
-tran 10p 59.3n
+* At 10 ps the harmonics at Rx that lie near the 10 uV floor wandered by about that much between
+* windows without decaying, the step's own noise, so the step is 5 ps.
+tran 5p 59.3n
 wrdata quiet.txt v(ant) v(rx) v(vdd) v(vss) v(vdd_board) i(vdd) v(test)
 .endc

@@ -297,3 +297,28 @@ two windows, above its 10 uV floor, which voided the feedthrough and droop rows 
 harmonic falls by half every two periods after run rises (the bank's slow mode), and the
 run ended 37 ns after it. quiet now runs to 59.3 ns, and the same check passed at every
 corner.
+
+RF bonds moved the cancellation at rx
+-------------------------------------
+
+With one die ground on six down-bonds the isolation was 38.2 dB at typical, and 1 nH bond
+wires at vx and rx took it to 34.2 dB and the Tx to Ant loss up by 0.26 dB. More ground
+bonds bought nothing (34.2 dB with ten). Taking the bond's inductance out of the end
+inductors L1 and L3, the usual way to absorb a series element into a λ/4 section, made it
+worse (31.2 dB), because the board capacitor then sits 1 nH away from the die. One transistor
+run for each of L1, L3 and the two end capacitors gave the complex change of S31, and the
+error model reproduced those changes within a few percent. The model then placed the null
+over the corners and the bond tolerance at L1 1 nH longer and the vx board capacitor 0.8 pF
+smaller, which gave 41.6 to 54.2 dB over the four corners on transistors.
+
+Deep null exposed the 10 ps step
+--------------------------------
+
+With the ring re-centred, S31 fell to about 0.002 to 0.008, and the settling allowance of
+S at rx (2% of S plus 2e-4) shrank with it. At 10 ps the run at fast_cold was voided because
+the feedthrough b0 at Ant wandered by 1e-5 V between the quiet windows, and quiet at typical
+because the second harmonic at Rx did, both without decaying. At 5 ps the same b0 fell
+smoothly from 3.7e-6 to 3.4e-7 V over the same windows, so the wander was the step's own
+numerical noise. The 10 ps step also read the isolation 1.0 dB low at 54 dB. The S-parameter
+benches run at 5 ps, and their drives are two periods longer each, because at slow_hot S at
+rx still moved by 6.4e-4 against 3.6e-4 at the old length.

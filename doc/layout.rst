@@ -34,7 +34,7 @@ Each slot holds, from the array outward:
 
 Gate routes are copies of one route, so they are equal in length for every
 path. The switch and the nmos guard rings tie to vss and the pmos ring to vdd.
-gnd_bank touches no substrate tap.
+The bottom plates are on vss as well (section Bank ground).
 
 Centroid arrangement
 --------------------
@@ -54,8 +54,8 @@ of every path is therefore two straps, two full-width tracks and two drops,
 equal in length for every path.
 
 The bottom plates are joined on Metal5 in the gaps between units and leave on
-20 µm straps to a Metal5 bus on each side of the array, which carries the
-gnd_bank pin. The gaps keep Metal5 outside the MIM under 30 µm wide, so no slits
+20 µm straps to a Metal5 bus on each side of the array. Both buses run on to
+the vss rails of the two sides. The gaps keep Metal5 outside the MIM under 30 µm wide, so no slits
 are needed.
 
 Dummies
@@ -63,12 +63,98 @@ Dummies
 
 A ring of 58 dummy positions surrounds the array, so every active unit has a
 plate on each of its four sides at the same pitch. The dummies are Metal5 and
-TopMetal1 plates of 29 x 29 µm, joined by TopVia1 and tied to gnd_bank, with no
+TopMetal1 plates of 29 x 29 µm, joined by TopVia1 and tied to the bottom plates, with no
 MIM. The bank's own units already take 158,400 µm² of the 174,800 µm² that the
 kit's MIM.gR rule allows on the chip. Full MIM dummies would add 52,200 µm² and
 break that rule, and small MIM dummies would not give the edge units the same
 neighbour as the inner ones. The plates are kept under 30 µm so that neither
 metal needs slits.
+
+Bank ground
+-----------
+
+The isolation is a cancellation at rx, so it depends on where the bank's
+parasitic currents return. Magic ties the substrate to vss. In the first drawing
+the bottom plates were a net of their own (gnd_bank, on four down-bonds), and
+the capacitance of the Metal5 plates and of each path's join tracks went to the
+substrate, on another ground 280 µm away at the switch guard rings. We tried
+two ways of giving the bank one RF ground, on copies of the benches and of the
+extracted netlist, with sparams_tx at typical (extracted bank, 10 ps step, the
+ring's board values of the first drawing). The package had 1 nH bonds at vx and
+rx with mutual coupling in every case but the first two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Isolation (dB)
+   * - first drawing, gnd_bank on four down-bonds, vss on two, no RF bonds
+     - 29.07
+   * - one die ground, bottom plates on vss, six down-bonds, no RF bonds
+     - 38.19
+   * - one die ground, six down-bonds
+     - 34.24
+   * - one die ground, ten down-bonds
+     - 34.17
+   * - one die ground, six down-bonds, every bond 30% short, 30% long
+     - 35.10, 33.18
+   * - gnd_bank with a Metal5 shield under the channels (paths' capacitance on
+       gnd_bank, 4.2 pF from gnd_bank to vss, the plates' 2.2 pF and an estimated
+       2.0 pF for the shield at 7.1 aF/µm²), gnd_bank on four down-bonds,
+       vss on six
+     - 32.94
+   * - as above, every bond 30% short, 30% long
+     - 34.08, 34.10
+   * - as above, vss on two down-bonds
+     - no figure, the feedthrough b0 at tx did not settle (3.3e-5 V between
+       the quiet windows)
+   * - first drawing with RF bonds
+     - no figure, b0 at tx did not settle (7.2e-5 V)
+
+The clock feedthrough at the board's Rx port (quiet, typical, worst at
+8 x 433.92 MHz) read -36.0 dBm with one die ground on six down-bonds and
+-39.4 dBm with the shielded gnd_bank on four and vss on six, both with the end
+inductors of the ring shortened by the bond, a variant that was not kept. The
+figures of the 30% cases of the one-ground rows were read from the run's
+waveforms with the measurement code that judges settling on the printed terms
+alone, because the code of that day also judged the image term at rx, which
+moved by 2.2e-4 against 2.0e-4.
+
+We chose one die ground. It gives the best isolation, and the extraction needs no
+shield capacitance that the layout would have to be trusted for, since every
+capacitance that Magic puts on the substrate now lands on the plates' own net.
+More down-bonds than six bought nothing once the RF bonds were in, because the
+remaining error is the ring's, not the ground's. The split ground keeps 3.5 dB
+less clock at Rx, which the dummy-switch cancellation planned for the rx
+switches must make up in any case. The detector's reference moves to a ground
+pad and down-bond of its own (gnd_det), because the bank's return current now
+flows in vss.
+
+In the drawing, the two Metal5 return buses beside the array run on to the vss
+rails at both ends, and the gnd_bank pin is gone. The extracted netlist shows
+where the array's and the channels' capacitance lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (extracted, merged)
+     - First drawing
+     - One die ground
+   * - bottom plates to substrate (vss)
+     - 2227 fF
+     - none, one net
+   * - path 0 to vss / to the bottom plates
+     - 286.1 / 234.4 fF
+     - 520.5 fF, all on the plates' net
+   * - paths 1 to 6 to vss / to the bottom plates
+     - 263.5 / 186.0 fF
+     - 449.5 fF, all on the plates' net
+   * - path 7 to vss / to the bottom plates
+     - 289.6 / 186.0 fF
+     - 475.6 fF, all on the plates' net
+   * - every capacitor of the netlist
+     - 11.18 pF
+     - 8.95 pF
 
 Route resistance
 ----------------

@@ -169,7 +169,6 @@ foreach side {-1 1} {
     set x2 [expr {$side * ($edge_x + 50)}]
     rect m5 [expr {min($x1, $x2)}] [expr {-$edge_y - 10}] [expr {max($x1, $x2)}] [expr {$edge_y + 10}]
 }
-pin gnd_bank m5 [expr {-$edge_x - 50}] -10 [expr {-$edge_x - 30}] 10
 
 # SIDES
 # The south side holds the input set on rx, the north side the output set on vx,
@@ -290,6 +289,15 @@ side rx gin
 set flip 1
 side vx gout
 set flip 0
+
+# Bank ground on vss
+# The bottom plates share one die ground with the switch bodies, so the capacitance that Magic
+# puts on the substrate lands on the plates' own net. Each return bus runs on to both vss rails.
+foreach side {-1 1} {
+    set x1 [expr {$side * ($edge_x + 30)}]
+    set x2 [expr {$side * ($edge_x + 50)}]
+    rect m5 [expr {min($x1, $x2)}] [expr {$y_stage - 11}] [expr {max($x1, $x2)}] [expr {-$y_stage + 11}]
+}
 
 # Supplies: each side's rails joined to the other's around the array
 rect m5 [expr {-$rail_x - 10}] [expr {$y_stage - 11}] [expr {-$rail_x}] [expr {-$y_stage + 11}]

@@ -1,6 +1,6 @@
 * nonreciprocal-ring assembly
 
-.subckt circulator clkp clkn dir test vx rx det mode1 mode0 vdd vss gnd_bank
+.subckt circulator clkp clkn dir test vx rx det mode1 mode0 vdd vss gnd_det
 
 * CLOCK PATH
 xclock clkp clkn clk clkb vdd vss clock_rx
@@ -32,8 +32,10 @@ xdrvout6 pout6 gout6 vdd vss driver
 xdrvout7 pout7 gout7 vdd vss driver
 
 * BANK AND DETECTOR
-xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss gnd_bank bank
-xdetector rx det_en det vdd vss detector
+xbank vx rx gin0 gin1 gin2 gin3 gin4 gin5 gin6 gin7 gout0 gout1 gout2 gout3 gout4 gout5 gout6 gout7 vdd vss bank
+* The detector's reference has a ground pad of its own, because the bank's return current
+* flows in vss.
+xdetector rx det_en det vdd gnd_det detector
 
 * SUPPLY DECOUPLING
 xdecap vdd vss decap

@@ -24,7 +24,6 @@ C {ipin.sym} -600 -160 0 0 {name=p17 lab=gout6}
 C {ipin.sym} -600 -120 0 0 {name=p18 lab=gout7}
 C {iopin.sym} -600 -80 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p20 lab=vss}
-C {iopin.sym} -600 0 0 0 {name=p21 lab=gnd_bank}
 T {LAST DRIVER STAGES} 0 -1000 0 0 0.4 0.4 {}
 T {SWITCHES} 0 -200 0 0 0.4 0.4 {}
 T {CAPACITORS} 0 500 0 0 0.4 0.4 {}
@@ -276,27 +275,27 @@ C {lab_pin.sym} 4620 -70 0 1 {name=l191 lab=path7}
 C {lab_pin.sym} 4620 -100 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C0[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l193 lab=path0}
-C {lab_pin.sym} 0 630 0 0 {name=l194 lab=gnd_bank}
+C {lab_pin.sym} 0 630 0 0 {name=l194 lab=vss}
 T {22 units of 30x30 um, 29.8 pF a path} 30 540 0 0 0.2 0.2 {}
-T {bottom plates on their own ground pads: they return the RF current} 30 660 0 0 0.2 0.2 {}
+T {bottom plates on vss, the one die ground, with the switch bodies and guard rings} 30 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C1[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l195 lab=path1}
-C {lab_pin.sym} 300 630 0 0 {name=l196 lab=gnd_bank}
+C {lab_pin.sym} 300 630 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C2[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l197 lab=path2}
-C {lab_pin.sym} 600 630 0 0 {name=l198 lab=gnd_bank}
+C {lab_pin.sym} 600 630 0 0 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C3[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l199 lab=path3}
-C {lab_pin.sym} 900 630 0 0 {name=l200 lab=gnd_bank}
+C {lab_pin.sym} 900 630 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C4[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l201 lab=path4}
-C {lab_pin.sym} 1200 630 0 0 {name=l202 lab=gnd_bank}
+C {lab_pin.sym} 1200 630 0 0 {name=l202 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C5[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l203 lab=path5}
-C {lab_pin.sym} 1500 630 0 0 {name=l204 lab=gnd_bank}
+C {lab_pin.sym} 1500 630 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C6[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l205 lab=path6}
-C {lab_pin.sym} 1800 630 0 0 {name=l206 lab=gnd_bank}
+C {lab_pin.sym} 1800 630 0 0 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C7[21:0] model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l207 lab=path7}
-C {lab_pin.sym} 2100 630 0 0 {name=l208 lab=gnd_bank}
+C {lab_pin.sym} 2100 630 0 0 {name=l208 lab=vss}

@@ -71,8 +71,5 @@ B 5 -2.5 -362.5 2.5 -357.5 {name=vdd dir=inout}
 L 4 0 340 0 360 {}
 T {vss} 5 324 0 0 0.15 0.15 {}
 B 5 -2.5 357.5 2.5 362.5 {name=vss dir=inout}
-L 4 60 340 60 360 {}
-T {gnd_bank} 65 324 0 0 0.15 0.15 {}
-B 5 57.5 357.5 62.5 362.5 {name=gnd_bank dir=inout}
 T {@symname} -40 -380 0 0 0.25 0.25 {}
 T {@name} 60 -380 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ import numpy as np
 
 from measure import phases, waves
 
-from . import netlist
+from . import circulator, netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PUMP_HZ = 1735.68e6 / 4
@@ -180,6 +180,23 @@ wrdata pins.txt {' '.join(PIN_COLUMNS)}
     return waves.read(os.path.join(folder, "pins.txt"), PIN_COLUMNS)
 
 
+# BOARD AND PACKAGE
+def board(ring_path, package_path):
+    """Ring and package cards over one parameter dictionary, the package's first, as the benches include them."""
+    package_text, ring_text = open(package_path).read(), open(ring_path).read()
+    values = netlist.parameters(ring_text, netlist.parameters(package_text))
+    ports, package = netlist.passives(package_text, "package", values)
+    if tuple(ports) != circulator.PACKAGE_PORTS:
+        raise BlockError(f"the package's ports are {' '.join(ports)}, not {' '.join(circulator.PACKAGE_PORTS)}")
+    ports, ring = netlist.passives(ring_text, "ring", values)
+    if tuple(ports) != circulator.RING_PORTS:
+        raise BlockError(f"the ring's ports are {' '.join(ports)}, not {' '.join(circulator.RING_PORTS)}")
+    missing = [name for name in ("ring_vx_chip", "ring_rx_chip") if name not in values]
+    if missing:
+        raise BlockError(f"{ring_path} sets no {' or '.join(missing)}")
+    return {"ring": ring, "ring_chip": {"vx": values["ring_vx_chip"], "rx": values["ring_rx_chip"]}, "package": package}
+
+
 # GATES
 def gate_waves(folder):
     """Gate voltage of every switch over the last period of each stagger, from the phase_gen bench."""
@@ -214,15 +231,12 @@ def gate_waves(folder):
 def main():
     try:
         _, cells, folder, vdd = environment()
+        cards = board(os.path.join(ROOT, "benches", "ring.sp"), os.path.join(ROOT, "benches", "package.sp"))
         cells_text = open(cells).read()
         found = bank(cells_text)
         devices = switch_tables(folder, found["devices"], vdd)
         gates, timing = gate_waves(folder)
         frequency, columns = pin_tables(folder, found["unit"])
-        ring_text = open(os.path.join(ROOT, "benches", "ring.sp")).read()
-        _, ring = netlist.passives(ring_text, "ring")
-        ring_parameters = netlist.parameters(ring_text)
-        _, package = netlist.passives(open(os.path.join(ROOT, "benches", "package.sp")).read(), "package")
     except (BlockError, netlist.NetlistError, waves.WaveformError, phases.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -234,9 +248,7 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "pump_hz": PUMP_HZ,
         "vdd": vdd,
-        "ring": ring,
-        "ring_chip": {"vx": ring_parameters["ring_vx_chip"], "rx": ring_parameters["ring_rx_chip"]},
-        "package": package,
+        **cards,
         "pins": {"frequency": frequency.tolist(),
                  **{pin: {"real": columns[f"real(i(v{pin}m))"].tolist(), "imag": columns[f"imag(i(v{pin}m))"].tolist()}
                     for pin in ("vx", "rx", "decap")}},

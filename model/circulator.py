@@ -11,7 +11,7 @@ drivers and bank, and every capacitance of the bank's netlist is in place.
 
 import numpy as np
 
-from .harmonic import Network, capacitor, fourier, inductor, resistor, toeplitz
+from .harmonic import Network, capacitor, conductance, fourier, inductor, resistor, toeplitz
 from .periodic import GROUND, Circuit
 
 Z0 = 50.0
@@ -19,6 +19,10 @@ PORTS = ("tx", "ant", "rx")
 HARMONICS = 40
 STEPS = 2048
 RING_PARTS = ("l1", "l2", "l3", "cvx", "ctx", "cant", "crx")
+RING_PORTS = ("vx", "tx", "ant", "rx")
+PACKAGE_PORTS = ("vdd_board", "vdd", "vss", "vx", "vx_pad", "rx", "rx_pad", "gnd_det")
+PADS = {"vx": "vx_pad", "rx": "rx_pad"}  # die pad of each board ring node
+PHASE_STEP_DEGREES = 5  # reflection phase at Ant
 
 
 def db(value):
@@ -28,21 +32,23 @@ def db(value):
 # NODES
 def bank_node(name):
     """The model's node for a net of the bank's netlist."""
+    if name == "gnd_bank":
+        raise ValueError("the bank's netlist has a ground of its own (gnd_bank), which the package does not bond")
     if name.startswith(("swin", "swout", "gin", "gout")):
         # gates and last-stage inputs sit on their drivers, which hold them to a rail
         return "vss"
-    return name
+    return PADS.get(name, name)
 
 
-def package_node(name, ports):
-    outside = {"vdd_board": GROUND, "0": GROUND}
-    if name in outside:
-        return outside[name]
-    return name if name in ports else f"package.{name}"
+def package_node(name):
+    if name in ("vdd_board", GROUND):
+        # the board's supply is an AC ground
+        return GROUND
+    return name if name in PACKAGE_PORTS else f"package.{name}"
 
 
-def ring_node(name, ports):
-    return name if name in ports or name == GROUND else f"ring.{name}"
+def ring_node(name):
+    return name if name in RING_PORTS or name == GROUND else f"ring.{name}"
 
 
 # SWITCHES
@@ -80,34 +86,60 @@ def resample(samples, steps):
     return np.interp(grid, np.arange(samples.size + 1), np.append(samples, samples[0]))
 
 
+def place(circuit, cards, node, prefix, scale):
+    """R, L and C cards on the model's nodes, then the K cards between the inductors placed."""
+    for name, a, b, value in cards:
+        if name[0] != "k":
+            circuit.add(name[0], node(a), node(b), value * scale.get(name, 1.0), name=f"{prefix}.{name}")
+    for name, first, second, coupling in cards:
+        if name[0] == "k":
+            circuit.couple(f"{prefix}.{first}", f"{prefix}.{second}", coupling)
+
+
+def bonded(cards, board, pad):
+    """Whether the package's cards join a board node to a die pad without passing through ground."""
+    reached, frontier = {board}, [board]
+    while frontier:
+        node = frontier.pop()
+        for name, a, b, _ in cards:
+            if name[0] == "k" or node not in (package_node(a), package_node(b)):
+                continue
+            other = package_node(b) if package_node(a) == node else package_node(a)
+            if other != GROUND and other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    return pad in reached
+
+
 def build(parameters, state="cw", scale=None, parasitics=True, gyrator=None, output_delay=0.0, steps=STEPS):
     """The whole circulator; scale multiplies ring parts by name, gyrator replaces the bank."""
     scale = scale or {}
     circuit = Circuit(1 / parameters["pump_hz"], steps)
 
-    ring_ports = ("vx", "tx", "ant", "rx")
-    for name, a, b, value in parameters["ring"]:
-        circuit.add(name[0], ring_node(a, ring_ports), ring_node(b, ring_ports), value * scale.get(name, 1.0))
-    package_ports = ("vdd", "vss", "gnd_bank")
-    for name, a, b, value in parameters["package"]:
-        circuit.add(name[0], package_node(a, package_ports), package_node(b, package_ports), value)
+    # board and package
+    for board, pad in PADS.items():
+        if not bonded(parameters["package"], board, pad):
+            raise ValueError(f"the package joins the board's {board} to no die pad {pad}")
+    place(circuit, parameters["ring"], ring_node, "ring", scale)
+    place(circuit, parameters["package"], package_node, "package", {})
     for port in PORTS:
         circuit.add("r", port, GROUND, Z0)
 
     if gyrator is not None:
-        # The N to infinity bank: S21 = -j and S12 = +j, a gyrator behind a lossless quarter wave,
-        # here a C-L-C section at the pump frequency.
+        # The N to infinity bank between the die's pads: S21 = -j and S12 = +j, a gyrator behind a
+        # lossless quarter wave, here a C-L-C section at the pump frequency.
         omega = 2 * np.pi * parameters["pump_hz"]
-        circuit.add("gyrator", "vx", "gyrator", gyrator / Z0)
+        circuit.add("gyrator", "vx_pad", "gyrator", gyrator / Z0)
         circuit.add("c", "gyrator", GROUND, 1 / (omega * Z0))
-        circuit.add("l", "gyrator", "rx", Z0 / omega)
-        circuit.add("c", "rx", GROUND, 1 / (omega * Z0))
+        circuit.add("l", "gyrator", "rx_pad", Z0 / omega)
+        circuit.add("c", "rx_pad", GROUND, 1 / (omega * Z0))
         for pin, farads in parameters["ring_chip"].items():
-            circuit.add("c", pin, GROUND, farads)
+            circuit.add("c", PADS[pin], GROUND, farads)
         return circuit
 
+    # die
     pump, table = parameters["pump_hz"], parameters["pins"]
-    for pin, node in (("vx", "vx"), ("rx", "rx"), ("decap", "vdd")):
+    for pin, node in (("vx", "vx_pad"), ("rx", "rx_pad"), ("decap", "vdd")):
         admittance = complex(np.interp(pump, table["frequency"], table[pin]["real"]),
                              np.interp(pump, table["frequency"], table[pin]["imag"]))
         circuit.add("g", node, "vss", admittance.real)
@@ -169,12 +201,45 @@ def matrix(solver, frequency):
     return result
 
 
+# ANTENNA MISMATCH
+def mismatched_isolation_db(s, reflection):
+    """Tx to Rx isolation with a load of reflection G at Ant, from the direct S-matrix.
+
+    S31' = S31 + S21 G S32 / (1 - S22 G)
+    """
+    s = np.asarray(s, complex)
+    if s.shape != (3, 3) or not np.all(np.isfinite(s)):
+        raise ValueError(f"the antenna mismatch needs a finite 3 x 3 S-matrix, not {s.shape}")
+    s31, s21, s32, s22 = s[2, 0], s[1, 0], s[2, 1], s[1, 1]
+    reflection = np.asarray(reflection, complex)
+    mismatched = s31 + s21 * reflection * s32 / (1 - s22 * reflection)
+    return -20 * np.log10(np.maximum(np.abs(mismatched), 1e-15))
+
+
+def antenna_mismatch(s, vswr, phases_degrees=None):
+    """(worst, median) isolation in dB over the phase of an Ant load at vswr, |G| = (VSWR - 1) / (VSWR + 1)."""
+    if not (np.isfinite(vswr) and vswr >= 1):
+        raise ValueError(f"a VSWR of {vswr} is not a load")
+    if phases_degrees is None:
+        phases_degrees = np.arange(0, 360, PHASE_STEP_DEGREES)
+    reflection = (vswr - 1) / (vswr + 1) * np.exp(1j * np.radians(np.asarray(phases_degrees, float)))
+    isolation = mismatched_isolation_db(s, reflection)
+    return float(np.min(isolation)), float(np.median(isolation))
+
+
 def harmonic_network(circuit, harmonics=HARMONICS):
     """The same circuit for the harmonic-transfer solver, which the noise estimate uses."""
     net = Network(1 / circuit.period, harmonics)
-    makers = {"r": resistor, "c": capacitor, "l": inductor, "g": lambda value: resistor(1 / value)}
+    makers = {"r": resistor, "c": capacitor, "l": inductor, "g": conductance}
+    grouped = set()
+    for members, inductance in circuit.inductance():
+        net.coupled([circuit.elements[k][1:3] for k in members], inductance)
+        grouped.update(members)
+
     terminations = {}
-    for kind, a, b, value in circuit.elements:
+    for element, (kind, a, b, value) in enumerate(circuit.elements):
+        if element in grouped:
+            continue
         if kind == "r" and a in PORTS and b == GROUND and value == Z0:
             terminations[a] = resistor(value)
         elif kind in makers:

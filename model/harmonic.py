@@ -7,13 +7,15 @@ the Fourier coefficients g_m and c_m:
 
     I(n) = sum_m g_m V(n - m) + j w_n sum_m c_m V(n - m),    w_n = 2 pi (f + n fp)
 
-which is the conversion-matrix form of a commutated network. Nodal analysis over all nodes and
-harmonics then gives one linear system.
+which is the conversion-matrix form of a commutated network. Coupled inductors enter in nodal
+form, their branch currents i = Gamma v / (j w_n) with Gamma the inverse of the group's inductance
+matrix. Nodal analysis over all nodes and harmonics then gives one linear system.
 """
 
 import numpy as np
 
 GROUND = "0"
+SHORT = 1e12  # S, an inductor at zero frequency
 
 
 def fourier(samples, harmonics):
@@ -45,6 +47,7 @@ class Network:
         self.harmonics = harmonics
         self.branches = []  # (a, b, admittance of frequency)
         self.switches = []  # (a, b, conductance samples, capacitance samples)
+        self.groups = []  # ([(a, b) of each inductor], inverse inductance matrix)
 
     def branch(self, a, b, admittance):
         if a != b:
@@ -55,16 +58,24 @@ class Network:
             capacitance = np.zeros(len(conductance))
         self.switches.append((a, b, np.asarray(conductance, float), np.asarray(capacitance, float)))
 
+    def coupled(self, ends, inductance):
+        """Coupled inductors, ends[k] = (a, b) with its dot at a, stamped as Gamma / (j w) with Gamma = L^-1."""
+        inductance = np.asarray(inductance, float)
+        if inductance.shape != (len(ends), len(ends)):
+            raise ValueError(f"{len(ends)} coupled inductors need a {len(ends)} x {len(ends)} inductance matrix")
+        self.groups.append(([tuple(pair) for pair in ends], np.linalg.inv(inductance)))
+
     def reduce(self, keep):
         """Replace every two-branch chain through a node outside keep by one series branch."""
-        switched = {node for a, b, *_ in self.switches for node in (a, b)}
+        held = {node for a, b, *_ in self.switches for node in (a, b)}
+        held |= {node for ends, _ in self.groups for pair in ends for node in pair}
         while True:
             counts = {}
             for a, b, _ in self.branches:
                 for node in (a, b):
                     counts[node] = counts.get(node, 0) + 1
             inner = [node for node, count in counts.items()
-                     if count == 2 and node not in keep and node not in switched and node != GROUND]
+                     if count == 2 and node not in keep and node not in held and node != GROUND]
             if not inner:
                 return
             node = inner[0]
@@ -75,7 +86,7 @@ class Network:
 
     def nodes(self):
         found = []
-        for item in self.branches + self.switches:
+        for item in self.branches + self.switches + [pair for ends, _ in self.groups for pair in ends]:
             for node in item[:2]:
                 if node != GROUND and node not in found:
                     found.append(node)
@@ -92,11 +103,13 @@ class Network:
         omega = 2 * np.pi * frequencies
         total = np.zeros((len(nodes) * size, len(nodes) * size), dtype=complex)
 
-        def stamp(a, b, block):
-            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+        def stamp(a, b, block, c=None, d=None):
+            """Current into a and out of b for block times the voltage from c to d (a to b by default)."""
+            c, d = (a, b) if c is None else (c, d)
+            for row, column, sign in ((a, c, 1), (b, d, 1), (a, d, -1), (b, c, -1)):
                 if row != GROUND and column != GROUND:
-                    r, c = index[row] * size, index[column] * size
-                    total[r:r + size, c:c + size] += sign * block
+                    r, s = index[row] * size, index[column] * size
+                    total[r:r + size, s:s + size] += sign * block
 
         for a, b, admittance in self.branches:
             stamp(a, b, np.diag(admittance(frequencies)))
@@ -104,12 +117,26 @@ class Network:
             block = toeplitz(fourier(conductance, self.harmonics), self.harmonics)
             block = block + 1j * omega[:, None] * toeplitz(fourier(capacitance, self.harmonics), self.harmonics)
             stamp(a, b, block)
+
+        # coupled inductors
+        # Gamma / (j w) has no finite value at zero frequency, so there each inductor of a group is
+        # stamped as the short that an uncoupled one is.
+        still = omega == 0
+        reciprocal = np.where(still, 0, 1 / (1j * np.where(still, 1, omega)))
+        for ends, gamma in self.groups:
+            for k, (a, b) in enumerate(ends):
+                for m, (c, d) in enumerate(ends):
+                    stamp(a, b, np.diag(gamma[k, m] * reciprocal + (k == m) * SHORT * still), c, d)
         return nodes, total
 
 
 # ELEMENTS
+def conductance(siemens):
+    return lambda frequency: np.full(np.shape(frequency), siemens, dtype=complex)
+
+
 def resistor(ohms):
-    return lambda frequency: np.full(np.shape(frequency), 1 / ohms, dtype=complex)
+    return conductance(1 / ohms)
 
 
 def capacitor(farads):
@@ -119,5 +146,5 @@ def capacitor(farads):
 def inductor(henries):
     def admittance(frequency):
         reactance = 2j * np.pi * np.asarray(frequency) * henries
-        return np.where(reactance == 0, 1e12, 1 / np.where(reactance == 0, 1, reactance))
+        return np.where(reactance == 0, SHORT, 1 / np.where(reactance == 0, 1, reactance))
     return admittance

@@ -81,9 +81,9 @@ def split_parameters(words):
     return positional, keyed
 
 
-def parameters(text):
-    """Every .param of a file, evaluated in order."""
-    found = {}
+def parameters(text, known=None):
+    """Every .param of a file, evaluated in order over the parameters already known."""
+    found = dict(known or {})
     for card in cards(text):
         if card.startswith(".param"):
             for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card[len(".param"):]):
@@ -105,16 +105,33 @@ def subcircuit(text, name):
     raise NetlistError(f"no complete .subckt {name}")
 
 
-def passives(text, name):
-    """(ports, [(name, node_a, node_b, value)]) for the R, L and C cards of a subcircuit."""
-    values = parameters(text)
+def passives(text, name, values=None):
+    """(ports, cards) of a subcircuit's R, L, C and K cards, each card (name, a, b, value).
+
+    A K card keeps its two inductors' names in place of the nodes and its coupling as the value,
+    as the deck writes it. values are the parameters in scope, by default the file's own.
+    """
+    values = parameters(text) if values is None else values
     ports, body = subcircuit(text, name)
     found = []
     for words in body:
         kind = words[0][0]
-        if kind not in "rlc":
-            raise NetlistError(f"{name} holds '{words[0]}', which is not a resistor, inductor or capacitor")
+        if kind not in "rlck":
+            raise NetlistError(f"{name} holds '{words[0]}', which is not a resistor, inductor, capacitor or coupling")
         if len(words) < 4:
             raise NetlistError(f"'{' '.join(words)}' has no value")
+        if kind == "k" and len(words) != 4:
+            raise NetlistError(f"'{' '.join(words)}' is not a coupling of two inductors")
         found.append((words[0], words[1], words[2], evaluate(words[3], values)))
+
+    # couplings
+    inductors = {card[0] for card in found if card[0][0] == "l"}
+    for card, first, second, coupling in (card for card in found if card[0][0] == "k"):
+        for inductor in (first, second):
+            if inductor not in inductors:
+                raise NetlistError(f"{card} couples '{inductor}', which is no inductor of {name}")
+        if first == second:
+            raise NetlistError(f"{card} couples {first} with itself")
+        if not -1 < coupling < 1:
+            raise NetlistError(f"{card} has a coupling of {coupling:g}, outside -1 to 1")
     return ports, found

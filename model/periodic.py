@@ -18,15 +18,57 @@ class Circuit:
         self.period = period
         self.steps = steps
         self.elements = []  # (kind, a, b, value or samples)
+        self.names = {}  # element name: index in elements
+        self.couplings = []  # (first inductor, second inductor, k)
 
-    def add(self, kind, a, b, value):
+    def add(self, kind, a, b, value, name=None):
         if a == b:
             return
         if kind in ("gt", "ct"):
             value = np.asarray(value, float)
             if value.shape != (self.steps,):
                 raise ValueError(f"a time-varying element needs {self.steps} samples, not {value.shape}")
+        if name is not None:
+            if name in self.names:
+                raise ValueError(f"the circuit holds two elements named {name}")
+            self.names[name] = len(self.elements)
         self.elements.append((kind, a, b, value))
+
+    def couple(self, first, second, coupling):
+        """Mutual inductance k sqrt(L1 L2), dots at each inductor's first node."""
+        for name in (first, second):
+            if name not in self.names or self.elements[self.names[name]][0] != "l":
+                raise ValueError(f"{name} is no inductor of the circuit")
+        if first == second or {first, second} in [{a, b} for a, b, _ in self.couplings]:
+            raise ValueError(f"{first} and {second} are coupled twice")
+        if not -1 < coupling < 1:
+            raise ValueError(f"a coupling of {coupling:g} between {first} and {second} is outside -1 to 1")
+        self.couplings.append((first, second, coupling))
+
+    def inductance(self):
+        """[(element indices, inductance matrix)] for every group of coupled inductors."""
+        groups = []
+        for first, second, _ in self.couplings:
+            pair = {self.names[first], self.names[second]}
+            touching = [group for group in groups if group & pair]
+            groups = [group for group in groups if not group & pair] + [pair.union(*touching)]
+
+        found = []
+        for group in groups:
+            members = sorted(group)
+            henries = np.array([self.elements[k][3] for k in members], float)
+            if np.any(henries <= 0):
+                raise ValueError("a coupled inductor has no positive inductance")
+            matrix = np.diag(henries)
+            for first, second, coupling in self.couplings:
+                if self.names[first] in group:
+                    a, b = members.index(self.names[first]), members.index(self.names[second])
+                    matrix[a, b] = matrix[b, a] = coupling * np.sqrt(henries[a] * henries[b])
+            if np.linalg.eigvalsh(matrix)[0] <= 0:
+                names = sorted(name for name, k in self.names.items() if k in group)
+                raise ValueError(f"the couplings of {', '.join(names)} give an inductance matrix that is not positive definite")
+            found.append((members, matrix))
+        return found
 
     def nodes(self):
         found = []
@@ -57,19 +99,21 @@ class Solver:
             return found
 
         current = len(self.nodes)
-        for kind, a, b, value in circuit.elements:
+        branch = {}  # element index: its current's row
+        for element, (kind, a, b, value) in enumerate(circuit.elements):
             if kind in ("r", "g", "c"):
                 target = fixed_c if kind == "c" else fixed_g
                 amount = 1 / value if kind == "r" else value
                 for row, column, sign in pairs(a, b):
                     target[row, column] += sign * amount
             elif kind == "l":
-                # branch current k from a to b: v_a - v_b = L di/dt
+                # branch current k from a to b: v_a - v_b = L_k di_k/dt + sum_j M_kj di_j/dt
                 for node, sign in ((a, 1), (b, -1)):
                     if node != GROUND:
                         fixed_g[index[node], current] += sign
                         fixed_g[current, index[node]] -= sign
                 fixed_c[current, current] = value
+                branch[element] = current
                 current += 1
             elif kind == "gyrator":
                 # current value * v_b into a and value * v_a out of b
@@ -81,6 +125,12 @@ class Solver:
                                 np.array([s[2] for s in stamp], float), value, kind == "ct"))
             else:
                 raise ValueError(f"unknown element kind {kind}")
+
+        # mutual inductance
+        for members, matrix in circuit.inductance():
+            rows = [branch[k] for k in members]
+            fixed_c[np.ix_(rows, rows)] = matrix
+
         self.fixed_g, self.fixed_c, self.varying = fixed_g, fixed_c, varying
         self.index = index
         self._steps()

@@ -11,6 +11,7 @@ from .periodic import Solver
 
 BAND_HZ = np.linspace(433.05e6, 434.79e6, 7)  # ISM band
 TOLERANCE = 0.02  # ring parts
+VSWRS = (1.5, 2.0)  # Ant load
 REQUIRED = ("pump_hz", "ring", "ring_chip", "package", "pins", "mim", "capacitors", "switches", "devices", "gates")
 
 
@@ -78,6 +79,13 @@ def figures(parameters):
     found["reversal_db"] = circulator.db(rx_ccw) - circulator.db(rx_cw)
     found["screen_f0"] = abs(rx_cw) ** 2 / abs(rx_rec) ** 2
     found["screen_all_harmonics"] = all_cw / all_rec
+
+    scattering = circulator.matrix(clockwise, pump)
+    for vswr in VSWRS:
+        label = f"{vswr:g}".replace(".", "p")
+        worst, median = circulator.antenna_mismatch(scattering, vswr)
+        found[f"isolation_vswr{label}_worst_db"] = worst
+        found[f"isolation_vswr{label}_median_db"] = median
 
     band = [circulator.figures(clockwise, frequency) for frequency in BAND_HZ]
     for frequency, result in zip(BAND_HZ, band):

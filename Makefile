@@ -32,6 +32,7 @@ include mk/layout.mk
 include mk/logic.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/bonds.mk
 
 cosim: $(COSIM_PRODUCTS)
 

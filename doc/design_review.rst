@@ -218,3 +218,194 @@ needed proof. The cases below are numbered on from the first table.
        no output period is lost, the outputs swing at least 99.7% of the supply, and the
        quadrature error stays under 0.5 degrees.
      - div2_margin (divide_errors, divider_swing, divider_quadrature).
+
+Review of the extracted core
+============================
+
+With every binding row met on the extracted bank, two reviewers read the landed design, one
+for ordinary operation and one for limits and mode changes, and ran single benches and copies
+of decks with one change at a time. A third checked the figures against the CI run and against
+independent references. The plan was then revised and read again by arithmetic, no
+requirement was eased, and the cases below are numbered on from the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - Magic ties the substrate to vss, and the drawn bank puts its parasitic capacitance
+       there, 2.2 pF from the Metal5 bottom plates (gnd_bank) and 263 to 290 fF from the
+       join tracks of each path. Moving only those nine capacitances onto gnd_bank in a copy
+       of the extracted netlist raised the isolation at typical from 29.1 to 46.3 dB, and one
+       die ground on six down-bonds gave 38.2 dB.
+     - serious
+     - The die has one ground. The bottom plates of the bank sit on vss with the switch
+       bodies and the guard rings, and in the bank's Magic script both Metal5 return buses
+       run on to both vss rails. The capacitance that Magic puts on the substrate therefore
+       lands on the net of the plates. The detector's reference moved to a separate ground
+       pad and down-bond (gnd_det). Both ground options were tried on copies at typical
+       (case 34).
+     - isolation_budget (35 dB at every corner) and isolation_budget_mismatch (35 dB in the
+       six samples) in sparams_tx; the bank sign-off (DRC, LVS, path spread); the table of
+       where the capacitance lands in the layout notes (Bank layout, section on the ground).
+   * - 24
+     - The clock leaves -25.5 dBm at Rx at 8 x 433.92 MHz, and -22.3 dBm at fast_cold.
+       About 80% of it is the 26 mV bounce of the die supply at that frequency, coupled
+       through the split ground, and 3.3 mV is direct charge injection from the rx switches.
+       No row looked at it.
+     - serious
+     - This revision removes the path of the bounce with one die ground and eight vss
+       down-bonds. quiet prints the feedthrough at the board's Rx port for k = 1 to 16,
+       together with the supply and ground bounce of the die at 8 x 433.92 MHz. The
+       half-size dummy switches in antiphase that would cancel the injection, and the row
+       of at most -40 dBm, are not built yet and stay open.
+     - The figures that quiet prints. The Rx feedthrough row at every corner once built,
+       listed in signoff/pending.
+   * - 25
+     - The schematics load every phase and gate line with 10 fF, but the drawn bank places
+       the gate pins of the two sets 1.15 mm apart, so the lines of one set run 0.6 to
+       1.2 mm (0.1 to 0.2 pF). If the load differs between the sets, 0.1 pF behind a
+       1 kohm output gives about 70 ps of stagger.
+     - serious
+     - Open, not built in this revision. The intended fix is a route estimate from the
+       pin positions of the bank, the same on all sixteen lines, with the outputs of phase_gen
+       sized for it until the drivers are drawn.
+     - Phase rows with the route estimate, at every corner and in the six samples, once
+       built. Listed in signoff/pending.
+   * - 26
+     - With the inductance of every down-bond 30% short or long, the isolation of
+       sparams_tx at typical moved between 37.4 and 26.6 dB, so the figure belonged to the
+       package rather than the die.
+     - serious
+     - The single die ground of case 23. ``make bond-sweep`` runs sparams_tx at typical
+       and slow_cold with every bond 30% short and 30% long, and with the coupling between
+       bonds turned off.
+     - make bond-sweep against the 30 dB budget, recorded in the bond sweep notes (Bond
+       sweep).
+   * - 27
+     - At slow_cold a stagger change held two adjacent switches of each set fully on for up
+       to 511 ps, stretched pulses of the input set to 808 ps and dropped others. At
+       typical, raising test overlapped two gates for 45 ps, and each flip of dir stretched
+       one pulse to 439 to 493 ps and left a runt. The phase rows read only settled periods
+       and saw none of this.
+     - serious
+     - Open, not built in this revision. The intended fix is break-before-make selection
+       at a slot boundary, with the select decoders sized for their load.
+     - Gate-overlap counts over the whole run in phase_gen, quiet and test_mode, and
+       dir-flip runs at slow_cold and fast_cold, once built. Listed in signoff/pending.
+   * - 28
+     - Healthy parts of 28 to 29 dB read a screen of 0.061 to 0.101. The commutation
+       products of the Tx drive at rx at 7, 9, 15 and 17 x 433.92 MHz (3.6, 1.4, 1.2 and
+       2.1 mV at typical) are as large as the 3.5 mV leak and appear only with Tx on, and
+       R0, read with Tx off, cannot remove them. They account for a reading of about 0.02.
+       The rest has no known cause, and settling in the 16-cycle dwell, vss at the detector
+       and the cubic term in weak inversion are the candidates.
+     - serious
+     - Open, not built. The intended fix is a low-pass ahead of the square law, with 15 dB
+       or more at 7 to 9 x 433.92 MHz and the gain raised behind it, once the cause of the
+       remainder is found.
+     - The detector rejection row, and the screen row with a calibrated limit at every
+       corner, once built. Listed in signoff/pending.
+   * - 29
+     - The package model had no bond wires on the RF pads. Adding 1 nH at vx and rx moved
+       the isolation by 3 to 6 dB and the Tx to Ant loss by 0.6 to 0.8 dB at typical.
+     - serious
+     - The package model bonds vx and rx with 1 nH and 0.1 ohm, each RF bond between two
+       vss down-bonds. Neighbouring bonds are coupled, with 0.42 between the two vdd bonds,
+       0.26 between neighbouring down-bonds and 0.17 between an RF bond and the down-bond
+       beside it, from the partial inductance of parallel round wires at 100 um pitch. The
+       board values of the ring were re-centred with the bonds in place, and pin_cap was
+       taken again.
+     - Every row, and the pin_cap rows vx_pin_capacitance and rx_pin_capacitance.
+   * - 30
+     - With test low, stagger1 is two gates from dir and stagger0 three. A flip from 01 to
+       10 passes through 11 for 55 ps, and a flip from 10 to 01 passes through the
+       reciprocal code 00 for 90 ps. The controller selects on the raw pins, and these
+       codes can land anywhere in a slot.
+     - moderate
+     - Open, not built in this revision. The intended fix synchronises dir and test to i4
+       and takes run and stagger straight from flops.
+     - The logic bench and reset test, and dir-flip runs, once built. Listed in
+       signoff/pending.
+   * - 31
+     - Every assembly bench starts the dividers with ``.ic``. Without it both dividers rest
+       at their metastable DC point for 2.8 ns at typical and 8.0 ns at slow_cold, and
+       switches k and k + 4 of each set overlap four times for 158 to 243 ps.
+     - moderate
+     - Open, not built in this revision. The intended fix runs quiet with no ``.ic`` and
+       counts the start-up overlaps, with run held low until the dividers toggle if a small
+       change does it.
+     - quiet at every corner, once built. Listed in signoff/pending.
+   * - 32
+     - Eight gnd_bank down-bonds gave 38.7 dB at typical but were not adopted, because the
+       error model then missed the transistors by 3.2 dB.
+     - moderate
+     - The model now follows the circuit and includes the mutual inductance and the RF
+       bonds of the package. A change that the transistors show to be better is kept, and
+       the model is mended to match.
+     - model_error_db (goal) and model_isolation_typical.
+   * - 33
+     - At -5 dBm the settling check of the S-parameter bench voided the run at slow_hot on
+       a term 71 dB down (S' at rx moved 2.09e-4 against a floor of 2.0e-4), and the bench
+       could not report the rated level there. The part itself was clean, with loss and
+       isolation within 0.01 dB of their -10 dBm values and no off switch near its
+       threshold.
+     - minor
+     - sparams judges settling on exactly the terms that its printed figures use, each with
+       the same tolerance as before. The image term at rx is no longer printed.
+     - tests/test_sparams.py; sparams_tx at -5 dBm at slow_hot and fast_cold, recorded in
+       the datasheet (nonreciprocal-ring datasheet).
+   * - 34
+     - In the plan, a gnd_bank metal shield under the array has more capacitance to the
+       substrate than Metal5 (2.4 to 9.5 pF against 2.2 pF), the case with only the
+       capacitance of the paths moved gave 33.7 dB, and a tap grid joins gnd_bank to vss
+       through the substrate. One die ground puts the 2.7 mA return of the bank on the
+       detector's reference, 0.49 mV on six bonds and 0.64 to 0.92 mV with the bonds 30%
+       long or coupled, against a budget of 0.56 mV.
+     - serious
+     - Both options, one die ground and gnd_bank with a modelled shield and a quiet vss,
+       were tried on copies at typical and are recorded in the layout notes (Bank layout,
+       section on the ground). We chose one die ground (case 23), and the detector's
+       reference has a separate ground pad and down-bond (gnd_det).
+     - As case 23.
+   * - 35
+     - In the plan, the 10 ps step reads 0.9 dB low at 38.7 dB and 1.8 dB low near 55 dB. A
+       5 ps step would add about 49 CPU-min and a state-change bench at four corners about
+       40, about 286 CPU-min in all, or about 143 minutes on a 2-core machine.
+     - serious
+     - The step is chosen by a comparison with 5 ps at typical, recorded in the run-time
+       notes (Run time of the long benches). The README tallies CPU time against the aim,
+       scaled to the slowest machine by a yardstick run (sparams_tx at typical alone on an
+       idle machine). An overrun stands in signoff/pending.
+     - The CPU tally in the README from the clean-clone CI.
+   * - 36
+     - In the plan, a tuning block at vx and rx cannot move the cancellation. A shunt
+       capacitor at rx scales S31 and S32 alike, and one at vx moves the isolation by about
+       0.5 dB for 2%, and in one direction only.
+     - serious (later work)
+     - Open, later work. The knobs are to be chosen with the model before drawing, either
+       vx with a third pad at ant (in a nodal model about ±0.6 pF there and ±3.3 pF at vx
+       null every 2% part) or the fine timing of the output set.
+     - The model's nulls for each 2% part and at both band edges, once built.
+   * - 37
+     - In the plan, the Rx feedthrough budget of -40 dBm is tighter than the ground alone
+       reaches, -39.7 dBm at typical from direct injection and about -36.5 dBm at
+       fast_cold.
+     - moderate
+     - Open, not built. Dummy-switch cancellation is to become part of the bank, with its
+       capacitance and power.
+     - The Rx feedthrough row at every corner, once built. Listed in signoff/pending.
+   * - 38
+     - In the plan, fewer MIM units in every path raised the isolation (30.8 and 32.8 dB)
+       and moved the reciprocal reading, and the screen misread those calibration parts by
+       17 and 24 dB.
+     - moderate
+     - Open, not built. That way of degrading a part is to be dropped, and a calibration
+       part accepted only if its reciprocal reading stays within 0.2 dB of the nominal
+       part's.
+     - make screen-calibration, once built. Listed in signoff/pending.

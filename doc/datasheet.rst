@@ -26,10 +26,12 @@ Block diagram
                     | det_en, mode[1:0]                       | pin[7:0], pout[7:0]
                     v                                         v
                 detector <-- rx                        16 x driver --> bank (16 last stages,
-                    |                                                    16 switches, 8 x 29.8 pF)
-                   det                                                  vx     rx     gnd_bank
+                    |  gnd_det                                           16 switches, 8 x 29.8 pF)
+                   det                                                  vx     rx     vss
                                                                          |      |      |
-    board ring:   vx --L1-- tx --L2-- ant --L3-- rx   (shunt C at every node)   down-bonds
+                                                                  RF bonds (1 nH)   8 down-bonds
+                                                                         |      |
+    board ring:   vx --L1-- tx --L2-- ant --L3-- rx   (shunt C at every node)
     decap (762 pF) between vdd and vss, both through the package
 
 Pins
@@ -53,9 +55,9 @@ Pins
    * - vx, rx
      - RF
      - the two RF pads, joined by the board ring (rx is the Rx port)
-   * - gnd_bank
+   * - gnd_det
      - ground
-     - the bank's bottom plates, on down-bonds of their own to the board's ground
+     - the detector's reference, on a down-bond of its own that carries no bank current
    * - det
      - out
      - detector voltage, driven only in test mode
@@ -175,16 +177,24 @@ source on the board's ground.
      - Bonds
      - Each bond
    * - vdd
-     - two bond wires, about 1 mm of 25 µm gold
+     - two bond wires side by side, about 1 mm of 25 µm gold
      - 1 nH, 0.1 Ω
-   * - vss
-     - two down-bonds to the exposed paddle
+   * - vx, rx
+     - one bond wire each, between two vss down-bonds
+     - 1 nH, 0.1 Ω
+   * - vss, with the bank's bottom plates
+     - eight down-bonds to the exposed paddle
      - 0.4 nH, 0.05 Ω
-   * - gnd_bank
-     - four down-bonds beside the ring's end capacitors
+   * - gnd_det
+     - one down-bond, between the det and mode bonds
      - 0.4 nH, 0.05 Ω
 
-The bank's bottom plates return the RF current through gnd_bank alone. The die carries
+Neighbouring bonds couple with factors of 0.42 (the two vdd bonds), 0.26 (two down-bonds) and
+0.17 (an RF bond and a down-bond beside it), from the partial inductance of parallel round
+wires at a 0.1 mm pitch (README, section Package). The bank's bottom plates share vss with
+the switch bodies, so every capacitance of the drawn bank to the substrate lands on the
+plates' own net, and the detector's reference sits on a ground that carries no bank current.
+The die carries
 762 pF of decoupling, 508 pF of it behind 1.3 Ω to damp the package resonance near 200 MHz.
 The RF pads are estimated at 80 fF each with the kit's ESD diodes, because the kit's bondpad
 model is empty.

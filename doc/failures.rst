@@ -245,8 +245,9 @@ and 28.5 dB with the extracted one. Runs with one class of Magic's capacitors re
 time point at the coupling into vss: without the 2.2 pF from the bottom plates to the
 substrate the isolation came back to 34.3 dB, and without the 263 fF from each path to
 vss to 33.7 dB. Path-to-path and path-to-pin coupling moved it by under 1 dB. The bottom
-plates must not tap the substrate, which would short gnd_bank to vss, so this is open and
-stands in signoff/pending.
+plates must not tap the substrate, which would short gnd_bank to vss, so this stayed open in
+signoff/pending until the bank was given one die ground: the bottom plates now share vss,
+where Magic's substrate capacitance lands (doc/layout.rst, section Bank ground).
 
 Harmonic transfer converged slowly on ideal switches
 ----------------------------------------------------
@@ -309,7 +310,10 @@ worse (31.2 dB), because the board capacitor then sits 1 nH away from the die. O
 run for each of L1, L3 and the two end capacitors gave the complex change of S31, and the
 error model reproduced those changes within a few percent. The model then placed the null
 over the corners and the bond tolerance at L1 1 nH longer and the vx board capacitor 0.8 pF
-smaller, which gave 41.6 to 54.2 dB over the four corners on transistors.
+smaller, which gave 41.6 to 54.2 dB over the four corners on transistors, the null at
+typical. Predicting each corner from its transistor S31 and the model's sensitivities then
+showed that 0.7 pF less on the vx board capacitor balances the corners, and the transistors
+gave 44.7 to 48.5 dB there, within 0.1 dB of the prediction.
 
 Deep null exposed the 10 ps step
 --------------------------------
@@ -320,5 +324,7 @@ the feedthrough b0 at Ant wandered by 1e-5 V between the quiet windows, and quie
 because the second harmonic at Rx did, both without decaying. At 5 ps the same b0 fell
 smoothly from 3.7e-6 to 3.4e-7 V over the same windows, so the wander was the step's own
 numerical noise. The 10 ps step also read the isolation 1.0 dB low at 54 dB. The S-parameter
-benches run at 5 ps, and their drives are two periods longer each, because at slow_hot S at
-rx still moved by 6.4e-4 against 3.6e-4 at the old length.
+benches and quiet run at 5 ps. The drives of sparams_tx are four periods longer each and
+those of sparams_ant two, because at slow_hot S at rx still moved by 6.4e-4 against
+3.6e-4 at the old length, and S at tx for an Ant drive by 2.6e-3 against 2.4e-3 at
+slow_cold.

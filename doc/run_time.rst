@@ -133,8 +133,8 @@ Candidates
      - step +0.68 mV (0.93%), reversal -0.002 dB, screen -0.00067
      - yes
 
-rx_image_db, the image term at rx for a Tx drive, lies near -84 dB and moved by up to
-3.5 dB in the kept sparams_tx runs. It gates nothing. The drive overdriven above -10 dBm for
+rx_image_db, the image term at rx for a Tx drive, lay near -84 dB and moved by up to
+3.5 dB in the kept sparams_tx runs. It gated nothing and is no longer printed. The drive overdriven above -10 dBm for
 a few ns to cancel the slow mode was not tried, because nulling it at both the typical and
 the slow_cold time constant took 8 to 20 times the drive amplitude in a model of the mode.
 
@@ -158,3 +158,49 @@ noise of a shared machine. Scaled from the CI tally, sparams_tx comes to about 9
 in its ten runs, sparams_ant to about 43 and test_mode to about 68 to 73, which saves 16 to
 19 of the 274 CPU-min. The aim of 200 CPU-min is not reached with these benches as long as
 the slow mode sets the drives and the detector sets the dwell.
+
+Step and drive length at the restored isolation
+-----------------------------------------------
+
+With one die ground, the RF bonds and the ring re-centred on them, the isolation rose from
+29 dB to 42 to 54 dB, and the 10 ps step no longer served. We compared it with 5 ps in
+sparams_tx at typical on that circuit (``signoff sim signoff/circulator.toml sparams_tx
+--corner typical --samples 0`` on copies of the tree of commit f38d4f6 with the ring's vx
+capacitor 0.8 pF under nominal, a tenth of a picofarad from the final value; drives two
+periods longer than in the table above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Isolation (dB)
+     - Tx to Ant loss (dB)
+     - Image at Ant (dB)
+     - Circulation (dB)
+   * - 10 ps
+     - 52.95
+     - 2.0037
+     - 86.5
+     - 50.95
+   * - 5 ps
+     - 53.99
+     - 2.0028
+     - 107.4
+     - 51.98
+
+The 10 ps step reads the isolation 1.03 dB low, outside the 0.5 dB that we allow, so the
+S-parameter benches run at 5 ps. The 10 ps runs also carried a numerical noise of their own:
+at fast_cold the feedthrough b0 at Ant wandered by 1e-5 V from window to window without
+decaying, which voided the run, where at 5 ps the same b0 fell from 3.7e-6 to 3.4e-7 V.
+quiet showed the same at Rx near its 10 uV floor and runs at 5 ps too. test_mode stays at
+10 ps.
+
+The deeper null also tightened the settling checks, whose allowance is 2% of the term plus a
+floor. S at rx for a Tx drive now has about 3e-4, and S at tx for an Ant drive (the reverse
+isolation, now about 19 dB) about 2.4e-3. At the old drive length S at rx still moved by
+6.4e-4 at slow_hot and S at tx by 2.6e-3 at slow_cold, each drive's share falling by about
+0.75 a period. Each drive of sparams_ant is therefore two periods longer (quadrature at
+89.01 ns, the run 143.62 ns, 6.9% more simulated time). With the ring balanced over the
+corners (isolation 44.7 to 48.5 dB) S at rx at that length still moved by 3.6e-4 against
+3.2e-4 at slow_hot and passed by 5% at slow_cold, so each drive of sparams_tx is four
+periods longer than before (quadrature at 93.62 ns, the run 152.84 ns, 13.7% more).

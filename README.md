@@ -8,8 +8,8 @@ the output set clocked a quarter period (two of eight phases) after the input se
 C-L-C sections on the board. Rx sits beside the bank, where a Tx drive cancels, so the
 switches see almost no Tx swing. Flipping the stagger reverses circulation, and a test
 mode lets a production tester screen the isolation with DC readings. The bank is drawn
-(layout/bank.tcl, doc/layout.rst), and its bottom plates return the RF current through a
-ground pin of their own.
+(layout/bank.tcl, doc/layout.rst). Its bottom plates share vss, the one die ground, with
+the switch bodies, and the detector's reference has a ground pad of its own.
 
 ```
  clkp,clkn 1735.68 MHz
@@ -22,10 +22,12 @@ ground pin of their own.
                  | det_en, mode[1:0]                       | pin[7:0], pout[7:0]
                  v                                         v
              detector <-- rx                        16 x driver --> bank (16 last stages,
-                 |                                                    16 switches, 8 x 29.8 pF)
-                det                                                  vx     rx     gnd_bank
+                 |  gnd_det                                           16 switches, 8 x 29.8 pF)
+                det                                                  vx     rx     vss
                                                                       |      |      |
- board ring:   vx --L1-- tx --L2-- ant --L3-- rx   (shunt C at every node)   down-bonds
+                                                               RF bonds (1 nH)   8 down-bonds
+                                                                      |      |
+ board ring:   vx --L1-- tx --L2-- ant --L3-- rx   (shunt C at every node)
  decap (762 pF) between vdd and vss, both through the package
 ```
 
@@ -109,7 +111,7 @@ without `--schematic`, on the tree of commit 9699943) the worst image must agree
 | Bank | Isolation, nominal (dB) | Isolation, six samples (dB) | Image, six samples (dB) | Image sigma (dB) |
 |---|---|---|---|---|
 | schematic | 47.5 | 45.2 to 47.7 | 54.3 to 69.2 | 5.0 |
-| extracted, merged | 29.1 | 28.8 to 29.5 | 54.6 to 66.9 | 5.6 |
+| extracted, merged | 29.1 | 28.8 to 29.5 | 54.9 to 66.9 | 5.6 |
 
 The isolation itself does not agree, because the extracted capacitance sets it, not the
 mismatch. Magic's own netlist with one device a finger was tried once at typical and did
@@ -133,7 +135,7 @@ bank). The layout is in doc/layout.rst.
 | dir | in | low: clockwise (Tx to Ant to Rx), high: counter-clockwise |
 | test | in | high: test mode, stepping passive, reciprocal, clockwise, counter-clockwise |
 | vx, rx | RF | the two RF pads, joined by the board ring (rx is the Rx port) |
-| gnd_bank | ground | the bank's bottom plates, on down-bonds of their own to the board's ground |
+| gnd_det | ground | the detector's reference, on a down-bond of its own, which carries no bank current |
 | det | out | detector voltage, driven only in test mode |
 | mode1, mode0 | out | state code: 00 passive, 11 reciprocal, 01 clockwise, 10 counter-clockwise |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
@@ -197,17 +199,25 @@ buffer (doc/controller.rst).
 Each λ/4 section at 433.92 MHz and 50 Ω is L = 18.34 nH (Q 30) with 7.336 pF (Q 200) at
 each end, so tx and ant carry 14.67 pF. At vx and rx the board capacitor is the section
 end less the chip's capacitance at typical, which the pin_cap bench measures by an AC
-analysis at 433.92 MHz with every switch open and the detector off (pad estimate, ESD
-diodes, the extracted bank, detector input), through the package.
+analysis at 433.92 MHz at the board's vx and rx nodes, through the RF bonds, with every
+switch open and the detector off (pad estimate, ESD diodes, the extracted bank, detector
+input).
 
-| Node | Chip (pin_cap, typical, extracted bank) | Board capacitor | Inductor to next node |
+The RF bonds move the cancellation at rx: with them in place and the ring at its nominal
+values the isolation fell from 38.2 to 34.2 dB at typical. L1 therefore carries 1 nH more
+and the vx board capacitor 0.7 pF less. These are fixed board values, found from the
+complex change of S31 in one transistor run for each ring part and the error model's
+sensitivities at each corner, to balance the isolation over the four corners rather than to
+null it at typical (doc/failures.rst, "RF bonds moved the cancellation at rx").
+
+| Node | Chip (pin_cap, typical, through the RF bond) | Board capacitor | Inductor to next node |
 |---|---|---|---|
-| vx | 1.270 pF | 6.066 pF | L1 18.34 nH to tx |
+| vx | 1.281 pF | 5.355 pF | L1 19.34 nH to tx |
 | tx | | 14.67 pF | L2 18.34 nH to ant |
 | ant | | 14.67 pF | L3 18.34 nH to rx |
-| rx | 1.312 pF (1.324 pF with the detector on) | 6.024 pF | |
+| rx | 1.324 pF (1.333 pF with the detector on) | 6.012 pF | |
 
-The values are fixed board values at nominal, never trimmed per part. The bench file is
+The values are fixed board values, never trimmed per part. The bench file is
 benches/ring.sp. The rows vx_pin_capacitance and rx_pin_capacitance hold the chip's
 capacitance at typical within 2% of what the ring assumes, so the ring cannot go stale
 when the chip changes.
@@ -219,17 +229,29 @@ benches/package.sp. The ring, the ports and every source stay on the board's gro
 
 | Connection | Bonds | Each bond |
 |---|---|---|
-| vdd | two bond wires, about 1 mm of 25 µm gold | 1 nH, 0.1 Ω |
-| vss | two down-bonds to the exposed paddle | 0.4 nH, 0.05 Ω |
-| gnd_bank | four down-bonds beside the ring's end capacitors | 0.4 nH, 0.05 Ω |
+| vdd | two bond wires side by side, about 1 mm of 25 µm gold | 1 nH, 0.1 Ω |
+| vx, rx | one bond wire each, between two vss down-bonds | 1 nH, 0.1 Ω |
+| vss, with the bank's bottom plates | eight down-bonds to the exposed paddle, two beside each RF bond and four in a row at the drivers | 0.4 nH, 0.05 Ω |
+| gnd_det | one down-bond, between the det and mode bonds | 0.4 nH, 0.05 Ω |
 | supply pads | 160 fF from vdd to vss | |
+
+Neighbouring bonds couple through their mutual inductance. We take it from the partial
+inductance of two parallel round wires, M = 0.2 l [ln(l/d + sqrt(1 + l²/d²)) − sqrt(1 + d²/l²)
++ d/l] nH with l and d in mm, at a pad pitch d of 0.1 mm. Two 1 mm bond wires give
+M = 0.42 nH against about 1 nH each (coupling factor 0.42). Two down-bonds share about 0.4 mm
+(M = 0.105 nH against 0.4 nH, factor 0.26). An RF bond and the down-bond beside it run
+together only over the down-bond's 0.4 mm, so M = 0.105 nH against the geometric mean of
+1 nH and 0.4 nH (factor 0.17). Bonds that are not neighbours are taken as uncoupled. Every
+inductor is written from the board to the die, so the RF bond's coupling to the down-bonds
+that carry its return current lowers the loop inductance.
 
 The bond resistances are taken at a few GHz, about twice their DC values. On the die the
 decap cell holds 254 pF of MOS capacitance directly and 508 pF behind 1.3 Ω of rsil, which
 damps the resonance of the package against the chip near 200 MHz. The droop row
 (supply_droop in quiet) holds the die's supply within 20 mV of the board's from the first
 rise of test, through a passive dwell (run low) and the rise of run into the clockwise
-state.
+state. `make bond-sweep` runs sparams_tx at typical and slow_cold with every bond 30% short
+and 30% long and with the coupling off (doc/bond_sweep.rst).
 
 ## CPU time
 
@@ -300,6 +322,9 @@ are make targets outside CI, whose results are recorded in doc/:
   corners/crossed.toml (doc/crossed_corners.rst).
 - `make screen-calibration` runs sparams_tx and test_mode on the degraded parts in
   tests/calibration and writes doc/screen_calibration.rst.
+- `make bond-sweep` runs sparams_tx at typical and slow_cold with every bond's inductance
+  30% short and 30% long and with the bonds' mutual coupling off, and writes
+  doc/bond_sweep.rst.
 
 `bash .ci/run` does both, after installing the system packages it uses, and prints
 signoff/pending. While designing, one bench at one corner runs with

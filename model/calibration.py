@@ -2,7 +2,7 @@
 
 For each corner's parameters the output set is delayed in steps, which moves the clockwise
 isolation down from its nominal value, and the screen that a square-law detector at rx would
-give is taken beside it: at 433.92 MHz alone, and over every harmonic that the model holds.
+give on the die's rx pad is taken beside it: at 433.92 MHz alone, and over every harmonic that the model holds.
 """
 
 import argparse
@@ -18,12 +18,12 @@ DELAYS_PS = (0, 10, 20, 30, 40, 60, 80, 100, 130, 160)
 
 def sweep(parameters):
     pump = parameters["pump_hz"]
-    reference, reference_all = report.rx_for_tx(Solver(circulator.build(parameters, state="rec")), pump)
+    _, reference, reference_all = report.rx_for_tx(Solver(circulator.build(parameters, state="rec")), pump)
     rows = []
     for delay in DELAYS_PS:
         clockwise = Solver(circulator.build(parameters, state="cw", output_delay=delay * 1e-12))
-        rx, all_harmonics = report.rx_for_tx(clockwise, pump)
-        rows.append((delay, -circulator.db(rx), abs(rx) ** 2 / abs(reference) ** 2, all_harmonics / reference_all))
+        rx, pad, all_harmonics = report.rx_for_tx(clockwise, pump)
+        rows.append((delay, -circulator.db(rx), abs(pad) ** 2 / abs(reference) ** 2, all_harmonics / reference_all))
     return rows
 
 

@@ -57,13 +57,16 @@ def solver(parameters, **options):
 
 
 def rx_for_tx(solver_, frequency):
-    """(wave at rx at frequency, mean square at rx over a period) for a Tx drive, from one solve.
+    """(wave at the Rx port, wave at the detector's input, mean square there) for a Tx drive, from one solve.
 
-    The mean square is averaged over the drive's phase, so it holds every harmonic at rx.
+    The detector sits on the die's rx pad, one bond from the Rx port. The mean square is averaged
+    over the drive's phase, so it holds every harmonic at the pad.
     """
     times, trajectory = solver_.steady(frequency, {"tx": 1 / circulator.Z0})
-    wave = 2 * solver_.phasor(times, trajectory, "rx", frequency)
-    return wave, float(np.mean(np.abs(trajectory[:, solver_.index["rx"]]) ** 2) / 2)
+    pad = circulator.PADS["rx"]
+    port = 2 * solver_.phasor(times, trajectory, "rx", frequency)
+    detector = 2 * solver_.phasor(times, trajectory, pad, frequency)
+    return port, detector, float(np.mean(np.abs(trajectory[:, solver_.index[pad]]) ** 2) / 2)
 
 
 def figures(parameters):
@@ -73,11 +76,11 @@ def figures(parameters):
 
     counter = solver(parameters, state="ccw")
     reciprocal = solver(parameters, state="rec")
-    rx_cw, all_cw = rx_for_tx(clockwise, pump)
-    rx_ccw, _ = rx_for_tx(counter, pump)
-    rx_rec, all_rec = rx_for_tx(reciprocal, pump)
+    rx_cw, pad_cw, all_cw = rx_for_tx(clockwise, pump)
+    rx_ccw, _, _ = rx_for_tx(counter, pump)
+    _, pad_rec, all_rec = rx_for_tx(reciprocal, pump)
     found["reversal_db"] = circulator.db(rx_ccw) - circulator.db(rx_cw)
-    found["screen_f0"] = abs(rx_cw) ** 2 / abs(rx_rec) ** 2
+    found["screen_f0"] = abs(pad_cw) ** 2 / abs(pad_rec) ** 2
     found["screen_all_harmonics"] = all_cw / all_rec
 
     scattering = circulator.matrix(clockwise, pump)

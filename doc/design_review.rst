@@ -252,7 +252,7 @@ requirement was eased, and the cases below are numbered on from the second table
        (case 34).
      - isolation_budget (35 dB at every corner) and isolation_budget_mismatch (35 dB in the
        six samples) in sparams_tx; the bank sign-off (DRC, LVS, path spread); the table of
-       where the capacitance lands in the layout notes (Bank layout, section on the ground).
+       where the capacitance lands in the layout notes (Bank layout, section Bank ground).
    * - 24
      - The clock leaves -25.5 dBm at Rx at 8 x 433.92 MHz, and -22.3 dBm at fast_cold.
        About 80% of it is the 26 mV bounce of the die supply at that frequency, coupled
@@ -370,7 +370,7 @@ requirement was eased, and the cases below are numbered on from the second table
      - serious
      - Both options, one die ground and gnd_bank with a modelled shield and a quiet vss,
        were tried on copies at typical and are recorded in the layout notes (Bank layout,
-       section on the ground). We chose one die ground (case 23), and the detector's
+       section Bank ground). We chose one die ground (case 23), and the detector's
        reference has a separate ground pad and down-bond (gnd_det).
      - As case 23.
    * - 35

@@ -25,7 +25,10 @@ ROWS = [
     ("Circulation, Ant over Rx for a Tx drive", "sparams_tx", "circulation_db", "dB", TRANSISTORS),
     ("Reversal, Rx counter-clockwise over clockwise", "test_mode", "reversal_db", "dB", TRANSISTORS),
     ("Clock feedthrough at Ant, worst harmonic", "quiet", "feedthrough_dbm", "dBm", TRANSISTORS),
-    ("Clock feedthrough at Rx, worst harmonic", "quiet", "feedthrough_rx_dbm", "dBm", TRANSISTORS),
+    ("Clock feedthrough at the Rx port, worst of 1 to 16 x 433.92 MHz", "quiet", "feedthrough_rx_dbm", "dBm", TRANSISTORS),
+    ("Clock feedthrough at the Rx port, 8 x 433.92 MHz", "quiet", "feedthrough_rx_8_dbm", "dBm", TRANSISTORS),
+    ("Die supply bounce at 8 x 433.92 MHz, peak", "quiet", "bounce_8_mv", "mV", TRANSISTORS),
+    ("Die ground bounce at 8 x 433.92 MHz, peak", "quiet", "ground_bounce_8_mv", "mV", TRANSISTORS),
     ("Supply power, circulating, controller as gates", "quiet", "power_mw", "mW", TRANSISTORS),
     ("On-chip supply droop", "quiet", "droop_mv", "mV", TRANSISTORS),
     ("Detector step, reciprocal less clockwise", "test_mode", "detector_step_mv", "mV", TRANSISTORS),
@@ -38,6 +41,10 @@ ROWS = [
     ("Divider quadrature error at 1.3 times the clock", "div2_margin", "quadrature_error_deg", "deg", "transistors, schematic"),
     ("Tx to Rx isolation, error model", "model", "isolation_db", "dB", "model"),
     ("Ant to Rx noise figure, estimate", "model", "ant_rx_noise_figure_estimate_db", "dB", "model"),
+    ("Tx to Rx isolation, Ant at VSWR 1.5, worst phase", "model", "isolation_vswr1p5_worst_db", "dB", "model"),
+    ("Tx to Rx isolation, Ant at VSWR 1.5, median phase", "model", "isolation_vswr1p5_median_db", "dB", "model"),
+    ("Tx to Rx isolation, Ant at VSWR 2, worst phase", "model", "isolation_vswr2_worst_db", "dB", "model"),
+    ("Tx to Rx isolation, Ant at VSWR 2, median phase", "model", "isolation_vswr2_median_db", "dB", "model"),
 ]
 
 

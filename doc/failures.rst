@@ -328,3 +328,17 @@ benches and quiet run at 5 ps. The drives of sparams_tx are four periods longer 
 those of sparams_ant two, because at slow_hot S at rx still moved by 6.4e-4 against
 3.6e-4 at the old length, and S at tx for an Ant drive by 2.6e-3 against 2.4e-3 at
 slow_cold.
+
+Pulse widths moved with the one die ground
+------------------------------------------
+
+With the bank's bottom plates on vss, the switch-gate pulses in the phase_gen bench came out
+1.5 ps wider at typical and 2 ps narrower at the slow corners, so the narrowest read 249.5 ps
+at slow_cold against 250 ps, and the widest of the six samples 276.2 ps against 275 ps. The
+package's bonds, their coupling and the RF bonds between the bank and its terminations moved
+the slow_cold width by under 0.2 ps in copies of the bench, so the change comes with the
+bank's ground. The pair gates' gap resistor went from 3.6 to 3.53 um of rppd, which brings
+the four corners to 251.9 to 262.8 ps and the gaps to 25.4 ps or more. The widest pulse of
+the six samples then reads 277.4 ps. No length meets both rows, because the mismatch spread
+(15 to 30 ps, doc/phase_mismatch.rst) is as wide as the window, so the mismatch row joins the
+other four in signoff/pending.

@@ -113,24 +113,52 @@ the same corner.
 
 .. include:: characteristics.rst
 
-At the rated −5 dBm (sparams_tx at typical with 0.3557 V of source EMF, ``signoff sim
-signoff/circulator.toml sparams_tx --corner typical --samples 0 --at amplitude=0.3557`` on the
-tree of commit ef6c8a7 with the model and the controller's gates added, extracted bank), the
-Tx to Ant loss is 1.80 dB and the isolation 29.08 dB, within 0.02 dB of the figures at
-−10 dBm. The switches
-see little of the Tx swing, because Rx, beside the bank, is where a Tx drive cancels.
+At the rated −5 dBm (sparams_tx with 0.3557 V of source EMF, ``signoff sim
+signoff/circulator.toml sparams_tx --corner CORNER --samples 0 --at amplitude=0.3557``,
+extracted bank) the figures stay within 0.05 dB of those at −10 dBm at the two corners where
+the switches see the most stress. The slow_hot pair ran on the tree of commit 0544f00 and the
+fast_cold pair on the same circuit with drives four periods shorter, which settled there with
+a wide margin.
 
-The clock feedthrough at Rx is much higher than at Ant, because rx is a pad of the bank. In
-quiet with the extracted bank it reaches −25.5 dBm at typical and −22.3 dBm at fast_cold, at
-8 × 433.92 MHz (3.47 GHz). It is not a row of the specification and is listed for the receiver's
-design, which must reject 3.47 GHz at its input.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tx to Ant loss, −10 / −5 dBm (dB)
+     - Isolation, −10 / −5 dBm (dB)
+   * - slow_hot
+     - 2.784 / 2.780
+     - 44.88 / 44.90
+   * - fast_cold
+     - 1.800 / 1.801
+     - 44.68 / 44.72
+
+The switches see little of the Tx swing, because Rx, beside the bank, is where a Tx drive
+cancels.
+
+The clock also reaches Rx, which is the receiver's input, because rx is a pad of the bank.
+quiet reads it at the board's Rx port, behind the RF bond, for every harmonic of 433.92 MHz
+from 1 to 16. The worst is at 8 × 433.92 MHz (3.47 GHz) at every corner (characteristics
+table). The die's supply bounce at 8 × 433.92 MHz is 0.4 to 0.9 mV with one die ground and eight vss
+down-bonds, against 26 mV with the first drawing's split ground, so the bounce no longer
+dominates. With the supply and ground bonds made ideal and the RF bonds kept (quiet,
+``signoff sim`` on a copy of the tree of commit 049cec9 with those inductances scaled to a
+thousandth), the Rx port reads −36.2, −37.4, −38.1 and −33.0 dBm at typical, slow_hot,
+slow_cold and fast_cold. Taken as phasors against the CI's runs, the bounce's share is 4 to 9%
+of the amplitude (−58 to −64 dBm). The rest is the rx switches' direct charge injection. With
+every bond ideal as well, so that the port is the pad, it reads −39.7, −39.5, −40.3 and
+−38.0 dBm (copy of the tree of commit 0544f00), so the RF bond and the board capacitor at rx
+raise it by about 3.5 dB at 3.47 GHz. The specification has no row on it yet. Half-size dummy
+switches in antiphase at rx are the planned cure for the injection.
 
 Board ring and its tolerance
 ----------------------------
 
 Each λ/4 section at 433.92 MHz and 50 Ω is L = 18.34 nH (Q 30) with 7.336 pF (Q 200) at each
 end. At vx and rx the board capacitor is the section end less the chip's capacitance at
-typical (pin_cap bench, extracted bank, through the package).
+typical (pin_cap bench, extracted bank, seen from the board through the RF bond). The RF bonds
+move the cancellation at rx, so L1 carries 1 nH more and the vx board capacitor 0.7 pF less,
+fixed values that balance the isolation over the corners (README, section Board ring).
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +168,9 @@ typical (pin_cap bench, extracted bank, through the package).
      - Board capacitor
      - Inductor to the next node
    * - vx
-     - 1.270 pF
-     - 6.066 pF
-     - L1, 18.34 nH, to tx
+     - 1.281 pF
+     - 5.355 pF
+     - L1, 19.34 nH, to tx
    * - tx
      -
      - 14.67 pF
@@ -152,17 +180,63 @@ typical (pin_cap bench, extracted bank, through the package).
      - 14.67 pF
      - L3, 18.34 nH, to rx
    * - rx
-     - 1.312 pF
-     - 6.024 pF
+     - 1.324 pF
+     - 6.012 pF
      -
 
 The values are nominal and never trimmed per part. With any one of the seven parts off by 2%,
-the error model at typical gives 26.4 dB (the capacitor at ant 2% low) to 29.9 dB of
-isolation (model.rst, section Ring tolerance and band), so a 2% ring keeps the 20 dB row.
+the error model gives 34.8 dB (the capacitor at ant 2% low) to 50.8 dB of isolation at
+typical, and 34.0 dB or more at every corner (``make model-corners`` on the tree of commit
+0544f00, model.rst, section Ring tolerance and band), so a 2% ring keeps the 20 dB row. Over
+the ISM band the model keeps 39.8 dB or more at every corner.
 
 .. image:: ring_tolerance.png
 
 .. image:: band.png
+
+Antenna mismatch
+----------------
+
+An antenna is never exactly 50 Ω, and a reflection at Ant returns to Rx through the ring. From
+the model's S-matrix with the Ant load's reflection swept over every phase (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tx to Rx isolation (dB), error model
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Ant at 50 Ω
+     - 47.0
+     - 47.8
+     - 52.3
+     - 43.9
+   * - Ant at VSWR 1.5, worst phase
+     - 16.8
+     - 17.6
+     - 17.4
+     - 16.5
+   * - Ant at VSWR 1.5, median phase
+     - 17.1
+     - 17.8
+     - 17.6
+     - 16.9
+   * - Ant at VSWR 2, worst phase
+     - 12.4
+     - 13.3
+     - 13.0
+     - 12.2
+   * - Ant at VSWR 2, median phase
+     - 12.7
+     - 13.3
+     - 13.1
+     - 12.5
+
+The reflection, not the circulator, then sets the isolation. A load at a VSWR of 1.5 sends
+back the Tx power that reaches Ant 14 dB down, and the circulator passes it on to Rx with its
+Ant to Rx loss, so the receiver must allow for the antenna's match.
 
 Package and ground
 ------------------
@@ -214,11 +288,13 @@ dir selects the direction. The procedure:
 - Compute screen = (R_clockwise − R0_clockwise) / (R_reciprocal − R0_reciprocal) and compare
   it with the limit.
 
-The limit is 0.027. By the error model a part with 20 dB of isolation reads about 0.04 at
-433.92 MHz alone and 0.05 to 0.06 over every harmonic, and 0.027 marks about 21.5 dB
-(model.rst, section Screen calibration). On transistors a healthy part reads 0.06 to 0.10,
-because the detector also squares the commutation's sidebands at rx, so the screen is not
-usable yet and stands in signoff/pending with its calibration. The detector step between the
+The limit is 0.027, not yet calibrated. On transistors a healthy part of 44 to 49 dB reads
+0.10 to 0.27 over the corners (clean-clone CI of commit 049cec9), because the detector also
+squares the commutation's products of the Tx drive at rx (9.2 mV at 7 × 433.92 MHz at the Rx
+port at typical, against a leak of about 0.4 mV). By the error model the detector's pad sees
+0.006 to 0.009 at 433.92 MHz alone on such a part and 0.12 to 0.25 over every harmonic
+(model.rst, section Screen calibration). The screen is not usable until the detector has a
+low-pass ahead of its square law, and it stands in signoff/pending with its calibration. The detector step between the
 reciprocal and clockwise states holds its 10 mV row at every corner.
 
 .. image:: test_mode.png
@@ -243,7 +319,9 @@ Plots
 -----
 
 band.png and ring_tolerance.png are made by doc/model_plots.py from the model's parameters at
-typical in the clean-clone CI of commit 221d963. detector_transfer.png is made by
-doc/detector_transfer.py from ``make detector-transfer``. test_mode.png, ports.png and phases.png are made by doc/plots.py from the typical
-runs of the same CI (transistors, extracted bank). bank_layout.png is made by
+typical of ``make model-corners`` on the tree of commit 0544f00 (the same ring and package,
+the pair gates' gap resistor 0.07 µm longer). detector_transfer.png is made by
+doc/detector_transfer.py from ``make detector-transfer`` on the first drawing of the bank.
+test_mode.png, ports.png and phases.png are made by doc/plots.py from the typical runs of the
+clean-clone CI of commit 049cec9 (transistors, extracted bank). bank_layout.png is made by
 doc/bank_layout.py from the drawn bank.

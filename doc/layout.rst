@@ -298,11 +298,12 @@ finger.
 Back in the ring
 ----------------
 
-With the extracted bank the chip capacitance at the pins (pin_cap, typical) is
-1.270 pF at vx and 1.312 pF at rx, against the 1.046 pF and 1.088 pF that the
-ring's board capacitors absorb. The schematic without its wire estimates reads
-0.897 pF and 0.938 pF. The board values must be re-centred on the extracted
-figures.
+With the first drawing the chip capacitance at the pins (pin_cap, typical) was
+1.270 pF at vx and 1.312 pF at rx, against 0.897 pF and 0.938 pF for the
+schematic without its wire estimates, and the ring's board capacitors were
+re-centred on it. With one die ground and the RF bonds in place, pin_cap reads
+1.281 pF at vx and 1.324 pF at rx from the board through the bond (clean-clone
+CI of commit 049cec9), and the ring absorbs those figures.
 
 The per-finger netlist roughly triples the CPU time of an S-parameter run,
 while the merged one costs about the same as the schematic:

@@ -204,3 +204,8 @@ isolation, now about 19 dB) about 2.4e-3. At the old drive length S at rx still 
 corners (isolation 44.7 to 48.5 dB) S at rx at that length still moved by 3.6e-4 against
 3.2e-4 at slow_hot and passed by 5% at slow_cold, so each drive of sparams_tx is four
 periods longer than before (quadrature at 93.62 ns, the run 152.84 ns, 13.7% more).
+
+The cost, on the machine of the clean-clone CI of commit 049cec9 and with nothing else
+running: sparams_tx at typical took 4.14 CPU-min at 10 ps on the circuit of commit c2f796d
+(134.4 ns) and 7.07 CPU-min at 5 ps on this circuit (152.84 ns), 71% more, of which 13.7% is
+the longer run.

@@ -34,69 +34,74 @@ the switch bodies, and the detector's reference has a ground pad of its own.
 ## Results
 
 Every figure below comes from the whole `signoff run` of .ci/run on a clean clone of
-commit 221d963, and the runs on commits 3a34957 and 9fa96f9 gave the same figures (verdict SIGNOFF OPEN
-for the circulator, everything that failed on the pending list, and SIGNOFF PASS for the
-bank). The bank is the extracted layout, with its
-fingers merged back to one device each. The other cells are schematics, the controller runs
-as kit standard cells in quiet and phase_gen and is co-simulated from its RTL elsewhere, the
-supply comes through the package, and the drive is -10 dBm. The mismatch rows take the six
-fixed samples at typical. The datasheet is doc/datasheet.rst.
+commit 049cec9 (verdict SIGNOFF OPEN for the circulator, with everything that failed on the
+pending list, and SIGNOFF PASS for the bank). The bank is the extracted layout, with its
+fingers merged back to one device each and its bottom plates on vss, the one die ground. The
+other cells are schematics, the controller runs as kit standard cells in quiet and phase_gen
+and is co-simulated from its RTL elsewhere, the supply and the RF pads come through the
+package with its bonds and their mutual coupling, and the drive is -10 dBm. The mismatch rows
+take the six fixed samples at typical. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Tx to Ant loss (dB), sparams_tx | at most 3.5 | 1.80 | 2.32 | 2.07 | 1.64 |
-| Ant to Rx loss (dB), sparams_ant | at most 4.0 | 1.68 | 1.33 | 1.42 | 1.81 |
-| Tx to Rx isolation (dB), sparams_tx | at least 20 | 29.1 | 28.3 | 28.0 | 29.4 |
-| Isolation, worst of six mismatch samples (dB) | at least 18 | 28.8 | | | |
-| Image at Ant below direct, worst of six samples (dB) | at least 35 | 54.9 | | | |
-| Clock feedthrough at Ant, worst harmonic (dBm), quiet | at most -45 | -67.8 | -71.8 | -71.3 | -64.6 |
-| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 64.5 | 45.1 | 73.4 | 52.7 |
-| Supply power, circulating, controller as gates (mW), quiet | at most 15 | 6.60 | 5.06 | 5.09 | 8.44 |
-| Isolation, stretch (dB) | at least 30 | **29.1** | | | |
-| Circulation, Ant over Rx for a Tx drive (dB), sparams_tx | at least 15 | 27.3 | 26.0 | 25.9 | 27.8 |
-| Reversal, Rx counter-clockwise over clockwise (dB), test_mode | at least 15 | 24.9 | 23.0 | 23.0 | 25.6 |
-| Isolation from the error model at typical (dB), model | at least 20, within 2 of sparams_tx | 28.38 (0.69 under) | | | |
+| Tx to Ant loss (dB), sparams_tx | at most 3.5 | 1.98 | 2.73 | 2.48 | 1.78 |
+| Ant to Rx loss (dB), sparams_ant | at most 4.0 | 1.19 | 1.05 | 1.08 | 1.21 |
+| Tx to Rx isolation (dB), sparams_tx | at least 20 | 47.3 | 45.9 | 49.2 | 44.1 |
+| Isolation, worst of six mismatch samples (dB) | at least 18 | 43.8 | | | |
+| Image at Ant below direct, worst of six samples (dB) | at least 35 | 47.9 | | | |
+| Clock feedthrough at Ant, worst harmonic (dBm), quiet | at most -45 | -78.2 | -79.3 | -80.2 | -74.9 |
+| Detector step, reciprocal less clockwise (mV), test_mode | at least 10 | 64.0 | 32.2 | 56.8 | 94.4 |
+| Supply power, circulating, controller as gates (mW), quiet | at most 15 | 6.55 | 5.04 | 5.07 | 8.36 |
+| Isolation, stretch (dB) | at least 30 | 47.3 | | | |
+| Circulation, Ant over Rx for a Tx drive (dB), sparams_tx | at least 15 | 45.3 | 43.2 | 46.8 | 42.3 |
+| Reversal, Rx counter-clockwise over clockwise (dB), test_mode | at least 15 | 35.6 | 33.5 | 36.4 | 37.3 |
+| Isolation from the error model at typical (dB), model | at least 20, within 2 of sparams_tx | 46.15 (1.14 under) | | | |
 | Self-checking testbench failures, reset test unknown outputs, logic | 0, 0 | 0, 0 | | | |
 | Controller slack at the slow and fast Liberty corners, 5% derate (ns), flow | at least 0 | 0.247, 0.075 | | | |
 | Controller route violations, flow | 0 | 0 | | | |
-| Screen (own row), test_mode | at most 0.027 | **0.061** | **0.078** | **0.071** | **0.101** |
+| Isolation, the plan's budget (dB) (own row), sparams_tx | at least 35 | 47.3 | 45.9 | 49.2 | 44.1 |
+| Isolation, the plan's budget, six samples (dB) (own row) | at least 35 | 43.8 to 52.7 | | | |
+| Screen (own row), test_mode | at most 0.027 | **0.121** | **0.267** | **0.245** | **0.101** |
 | Mode sequence errors (own row), test_mode | 0 | 0 | 0 | 0 | 0 |
-| Supply droop (mV) (own row), quiet | at most 20 | 4.28 | 3.74 | 3.59 | 5.15 |
-| Chip capacitance at vx, rx against the ring (%) (own rows), pin_cap | within 2 | 0.03, 0.03 | | | |
+| Supply droop (mV) (own row), quiet | at most 20 | 3.68 | 3.48 | 3.33 | 4.52 |
+| Chip capacitance at vx, rx against the ring (%) (own rows), pin_cap | within 2 | 0.004, -0.025 | | | |
 | Detector gain K (1/V²) (own row), detector | at least 30 | 59.0 | 41.8 | 68.0 | 85.3 |
 | Detector block step, 46 against 3.5 mV peak (mV) (own row) | at least 10 | 61.3 | 43.5 | 70.7 | 88.6 |
 | Detector drift between the two passes (mV) (own row) | within 0.1 | 0.0000 | 0.0001 | 0.0003 | 0.0000 |
-| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.76 | 3.91 | 4.53 | 0.25 |
-| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 259.1 to 260.2 | 252.0 to 254.7 | 251.1 to 255.3 | 255.3 to 255.7 |
-| Width spread (ps) (own row), phase_gen | at most 5 | 1.11 | 2.73 | 4.22 | 0.48 |
-| Least gap between phases (ps) (own row), phase_gen | at least 13 | 28.0 | 33.0 | 32.2 | 32.4 |
-| Worst stagger error, six samples (ps) (own row) | at most 5 | **9.21** | | | |
-| Pulse width, six samples (ps) (own rows) | 250 to 275 | **241.5** to 274.6 | | | |
-| Width spread, six samples (ps) (own row) | at most 5 | **29.8** | | | |
-| Least gap, six samples (ps) (own row) | at least 13 | **10.7** | | | |
-| Divide errors, swing and quadrature at 1.3 times the clock (own rows), div2_margin | 0, at least 90%, at most 4° | | 0, 99.7%, 0.46° | 0, 99.8%, 0.50° | |
+| Worst stagger error at the switch gates (ps) (own row), phase_gen | at most 5 typical, 10 | 0.82 | 3.81 | 4.20 | 0.38 |
+| Switch-gate pulse width (ps) (own row), phase_gen | 250 to 275 | 262.1 to 262.8 | 252.5 to 255.7 | 251.9 to 255.2 | 256.5 to 257.0 |
+| Width spread (ps) (own row), phase_gen | at most 5 | 0.69 | 3.16 | 3.31 | 0.47 |
+| Least gap between phases (ps) (own row), phase_gen | at least 13 | 25.4 | 33.2 | 33.9 | 31.2 |
+| Worst stagger error, six samples (ps) (own row) | at most 5 | **9.22** | | | |
+| Pulse width, six samples (ps) (own rows) | 250 to 275 | **244.0** to **277.4** | | | |
+| Width spread, six samples (ps) (own row) | at most 5 | **30.2** | | | |
+| Least gap, six samples (ps) (own row) | at least 13 | **8.0** | | | |
+| Divide errors, swing and quadrature at 1.3 times the clock (own rows), div2_margin | 0, at least 90%, at most 4° | | 0, 99.7%, 0.47° | 0, 99.8%, 0.54° | |
 | Path capacitance spread (%) (signoff/bank.toml) | at most 0.5 | 0.142 | 0.093 | 0.112 | 0.176 |
 
-Phase timing is read at each corner's switch threshold less 0.1 V (0.326, 0.346, 0.421 and
-0.312 V). Figures in bold miss their limit and stand in signoff/pending with their
-causes. All four planted faults are caught: the detector's enable polarity (detector_gain),
-the output set wired three phases late (the model's isolation falls to 4.0 dB), the dwell
-counter compared one count early (logic failures) and a missing drain via in the bank's
-layout (LVS).
+Phase timing is read at each corner's switch threshold less 0.1 V. Figures in bold miss their
+limit and stand in signoff/pending with their causes. All four planted faults are caught: the
+detector's enable polarity (detector_gain), the output set wired three phases late (the
+model's isolation falls to 3.4 dB), the dwell counter compared one count early (logic
+failures) and a missing drain via in the bank's layout (LVS).
 
-The extracted bank gives 29.1 dB of isolation at typical where the schematic bank gives
-47.5 dB with the same ring (commit 9699943). The error model traces the loss to Magic's
-capacitance from the bottom plates and the paths to vss working against the package's
-ground inductance (doc/model.rst), so the stretch row is missed. The screen reads 0.06 to
-0.10, above its uncalibrated limit, because the detector also squares the commutation's
-sidebands at rx (see Test mode and the screen). The clock feedthrough at Rx, which has no
-row, is -25.5 dBm at typical and -22.3 dBm at fast_cold, both at 8 × 433.92 MHz (quiet).
+The first drawing of the bank had its bottom plates on a ground of their own, and Magic put
+their capacitance and the paths' on the substrate, which is vss, so the isolation was 29.1 dB
+at typical. With one die ground, eight vss down-bonds and the ring re-centred on the RF bonds
+it is 44.1 to 49.2 dB over the corners and 43.8 dB or more in the six samples, which meets the
+plan's 35 dB budget and the stretch row (doc/layout.rst, section Bank ground). The bond sweep
+holds 30 dB at every point that settled (`make bond-sweep`, doc/bond_sweep.rst). The clock
+feedthrough at the Rx port, which has no row yet, is -36.0 dBm at typical and -32.7 dBm at
+fast_cold, both at 8 × 433.92 MHz. The die's bounce is now 4 to 9% of that amplitude at
+every corner, and the rest is the rx switches' direct charge injection (datasheet). The
+screen reads 0.10 to 0.27, above its uncalibrated limit, because the detector also squares
+the commutation's products of the Tx drive (see Test mode and the screen).
 
 Beyond the locked corners, `make crossed-corners` ran each block's shortest bench once with
-supply, temperature and passives crossed against the process (doc/crossed_corners.rst).
-The phase generator misses its width and gap rows there (285 ps with a 2.8 ps gap on ss
-with bcs passives, 240 ps on ff with wcs passives), which stands in signoff/pending; the
-isolation stays at 27.8 dB or more.
+supply, temperature and passives crossed against the process on an earlier circuit
+(doc/crossed_corners.rst, first drawing of the bank). The phase generator missed its width and
+gap rows there (285 ps with a 2.8 ps gap on ss with bcs passives, 240 ps on ff with wcs
+passives), which stands in signoff/pending. It has not been rerun on this circuit.
 
 ### Merged fingers against the schematic
 
@@ -124,7 +129,7 @@ not finish within signoff's 30 minutes, so it was not compared.
 ![Test mode](doc/test_mode.png)
 
 The plots are made by `build/venv/bin/python doc/plots.py RUNS` from the typical runs of
-phase_gen, sparams_tx and test_mode in the clean-clone CI of commit 221d963 (extracted
+phase_gen, sparams_tx and test_mode in the clean-clone CI of commit 049cec9 (extracted
 bank). The layout is in doc/layout.rst.
 
 ## Ports
@@ -156,10 +161,14 @@ taken 11 periods into its dwell. It also prints screen_isolation_db, the isolati
 screen implies from the reciprocal state's S31.
 
 The screen is not usable yet. In the clockwise state the Tx drive leaves the
-commutation's sidebands at 7 and 9 x 433.92 MHz at rx (3.7 and 3.2 mV), which the square-law
-detector reads as well, so a healthy part reads about 0.03 whatever its isolation. No
-part degraded on the chip reached 19 or 21 dB (doc/screen_calibration.rst), so the limit
-is not calibrated. Both stand in signoff/pending.
+commutation's products at rx, which the square-law detector reads as well, and the Tx-off
+reading cannot remove them. At the Rx port they are 9.2 mV at 7 x 433.92 MHz and 2.6 mV at
+9 x at typical, and 8.9 to 12.6 mV and 2.3 to 4.6 mV over the corners, against a leak of
+about 0.4 mV at 433.92 MHz (sparams_tx runs of the clean-clone CI of commit 049cec9, second
+drive, less the no-drive reading). So a healthy part of 44 to 49 dB reads 0.10 to 0.27. No
+part degraded on the chip has been taken to 19 or 21 dB on this circuit
+(doc/screen_calibration.rst holds the first drawing's attempt), so the limit is not
+calibrated. Both stand in signoff/pending, with the detector's low-pass that must come first.
 
 ## Error model
 
@@ -172,19 +181,25 @@ CI runs it at typical.
 
 | Corner | Isolation, model (dB) | Isolation, transistors (dB) |
 |---|---|---|
-| typical | 28.38 | 29.07 |
-| slow_hot | 27.18 | 28.33 |
-| slow_cold | 27.05 | 28.00 |
-| fast_cold | 29.07 | 29.42 |
+| typical | 46.15 | 47.30 |
+| slow_hot | 49.09 | 45.90 |
+| slow_cold | 55.47 | 49.24 |
+| fast_cold | 43.51 | 44.09 |
 
-The typical row is the clean-clone CI of commit 221d963. The other model figures are from
-`make model-corners` on the tree of commit ef6c8a7 with the model added, before the
-decoupling entered the model, which moved the typical figure by 0.01 dB; their transistor
-figures are from the same CI (all with the extracted bank). An ideal gyrator in the same ring gives 28.5 dB, the bank without its
-extracted wiring capacitance 43.3 dB, and the output set 30 to 40 ps later than two phases
-31.7 to 32.5 dB. Any one ring part off by 2% leaves 26.4 to 29.9 dB at typical. The
-Ant-to-Rx noise figure is 1.5 dB at typical, an estimate from the model's harmonic transfer
-of the switch and ring resistance, because ngspice has no periodic noise analysis.
+The typical row is the clean-clone CI of commit 049cec9, 1.14 dB apart, inside the
+specification's 2 dB. The other model figures are from `make model-corners` on the same tree
+and their transistor figures from the same CI (all with the extracted bank). The isolation is
+now a deep cancellation, so small absolute errors of S31 show as several dB: at the slow
+corners the model is 3 to 6 dB optimistic, though its |S31| lies within 0.002 of the transistors' in magnitude.
+The model reproduced the transistors' change of S31 with each ring part within a few percent,
+which is how the ring was re-centred on the RF bonds (doc/model.rst). An ideal gyrator in the
+same ring gives 35.0 dB at typical and the bank without its extracted wiring capacitance
+39.7 dB. Any one ring part off by 2% leaves 34.5 dB or more at typical and 33.9 dB or more at
+every corner, and the ISM band edges 40.5 dB or more. With the Ant load at a VSWR of 1.5 the
+isolation falls to 16.8 dB at the worst phase at typical, and to 12.4 dB at a VSWR of 2,
+because the reflection returns to Rx. The Ant-to-Rx noise figure is 1.1 dB at typical, an
+estimate from the model's harmonic transfer of the switch and ring resistance, because
+ngspice has no periodic noise analysis.
 
 ## Controller
 
@@ -256,42 +271,48 @@ and 30% long and with the coupling off (doc/bond_sweep.rst).
 ## CPU time
 
 .ci/run times each `signoff run` with `/usr/bin/time` and prints `doc/run_times.py` after it.
-In the clean-clone CI of commit 9fa96f9 on this 8-core machine, `signoff run
-signoff/circulator.toml` took 196.1 CPU-min (user and system time of every process) in
-31.7 min of wall time, and signoff/bank.toml 0.9 CPU-min, 197.0 CPU-min in all against the
-aim of 200. The whole of .ci/run took 1995 s. The same benches took 144.4 CPU-min in the CI
-of commit 221d963 and 182.3 in that of commit 3a34957 with the same figures, so the
-machine's speed moves the sum by a third, and the last run came within 3 CPU-min of the
-aim. On a 2-core machine the runs would take about 72 to 99 minutes.
+In the clean-clone CI of commit 049cec9 on this 8-core machine, `signoff run
+signoff/circulator.toml` took 222.1 CPU-min (user and system time of every process) in
+33.6 min of wall time, and signoff/bank.toml 0.9 CPU-min, 223.0 CPU-min in all. The whole of
+.ci/run took 2119 s.
 
-Each run's time below is its wall time in the CI of commit 9fa96f9, from the deck (or
+The aim is 200 CPU-min on the slowest machine of this kind that we have seen, where
+sparams_tx at typical alone on an idle machine took 9.2 min. The yardstick on this machine,
+the same bench (10 ps step, the circuit of commit c2f796d) alone on the idle machine, took
+4.14 CPU-min (245.7 s user, 2.5 s system), so this machine is 2.22 times faster and the aim
+here is 90 CPU-min. This CI's 223.0 CPU-min would be about 495 CPU-min on the slow machine,
+about 250 minutes on two cores, far past CI's 120. The present sparams_tx (5 ps step, drives
+four periods longer) alone on the idle machine took 7.07 CPU-min (420.7 s user, 3.4 s
+system), 71% more than the yardstick, because the restored isolation needs the finer step
+and longer settling (doc/run_time.rst). The overrun and its cause stand in signoff/pending
+(cpu_time).
+
+Each run's time below is its wall time in the CI of commit 049cec9, from the deck (or
 command) being written to its last file. Eight runs shared the machine, so these are longer
-than the CPU time and add to 209.7 min.
+than the CPU time of a run alone and add to 223.0 min.
 
 | Bench | Runs (min) | Sum (min) |
 |---|---|---|
-| sparams_tx | typical 5.5, slow_hot 4.8, slow_cold 5.1, fast_cold 6.5, samples 1 to 6: 5.8, 5.5, 5.6, 5.8, 5.7, 5.7 | 56.0 |
-| phase_gen, controller as gates | typical 5.6, slow_hot 5.1, slow_cold 4.7, fast_cold 4.8, samples 1 to 6: 4.3, 4.1, 4.0, 4.0, 3.9, 3.8 | 44.3 |
-| test_mode | typical 10.6, slow_hot 9.1, slow_cold 9.5, fast_cold 11.4 | 40.6 |
-| quiet, controller as gates | typical 7.0, slow_hot 6.0, slow_cold 6.3, fast_cold 8.0 | 27.3 |
-| sparams_ant | typical 5.6, slow_hot 4.8, slow_cold 5.1, fast_cold 6.4 | 21.9 |
-| model (three decks and the solution) | typical 5.7, under its planted fault 4.9 | 10.6 |
-| div2_margin | slow_hot 2.7, slow_cold 2.7 | 5.4 |
-| flow (OpenROAD, one thread) | 1.7 | 1.7 |
-| detector | four corners 0.2 each, under its planted fault 0.2 each | 1.6 |
+| sparams_tx | typical 6.5, slow_hot 6.0, slow_cold 6.2, fast_cold 7.0, samples 1 to 6: 6.7, 7.2, 7.0, 7.1, 7.0, 7.4 | 68.1 |
+| phase_gen, controller as gates | typical 4.5, slow_hot 3.9, slow_cold 4.1, fast_cold 4.4, samples 1 to 6: 3.9, 3.8, 4.0, 4.2, 4.4, 4.7 | 41.9 |
+| quiet, controller as gates | typical 8.6, slow_hot 8.6, slow_cold 8.5, fast_cold 9.4 | 35.1 |
+| test_mode | typical 8.7, slow_hot 7.2, slow_cold 8.3, fast_cold 9.0 | 33.2 |
+| sparams_ant | typical 6.0, slow_hot 5.9, slow_cold 5.8, fast_cold 6.6 | 24.3 |
+| model (three decks and the solution) | typical 5.2, under its planted fault 4.4 | 9.6 |
+| div2_margin | slow_hot 3.5, slow_cold 3.5 | 7.0 |
+| flow (OpenROAD, one thread) | 1.4 | 1.4 |
+| detector | four corners 0.2 to 0.3, under its planted fault 0.3 each | 2.3 |
 | logic | 0.1, under its planted fault 0.1 | 0.2 |
 | pin_cap | typical 0.0 | 0.0 |
-| bank_paths (signoff/bank.toml) | four corners 0.0 each | 0.0 |
-| all | 48 runs of the circulator and 4 of the bank | 209.7 |
+| bank_paths (signoff/bank.toml) | four corners 0.0 each | 0.1 |
+| all | 48 runs of the circulator and 4 of the bank | 223.1 |
 
 Every run uses the KLU solver (`method=gear klu`). With the controller as about 900 more
 transistors, quiet took 14.1 min with Sparse and 4.1 min with KLU, with the same figures to
-every digit, and sparams_tx at typical took 3.6 min against 4.8 min with Sparse on the
-shared machine (doc/run_time.rst). The drives
-of sparams_tx and sparams_ant start 4.6 ns sooner and test rises 6.9 ns sooner in
-test_mode than in the previous tally. The bank's slow mode (6.2 ns at typical) sets the
-length of both drives, and the detector's settling sets the dwell, so neither could be
-shortened further (doc/run_time.rst).
+every digit (doc/run_time.rst). The bank's slow mode (6.2 ns at typical) sets the length of
+both S-parameter drives, and the detector's settling sets the dwell of test_mode. The same
+benches on the first drawing took 144.4 to 197.0 CPU-min in three clean-clone CIs of commits
+221d963, 3a34957 and 9fa96f9.
 
 ## Building and signing off
 
@@ -345,6 +366,6 @@ signoff/pending. While designing, one bench at one corner runs with
 | model/ | the error model: block simulations, the periodic solution of the circulator, Touchstone and screen calibration |
 | signoff/ | the sign-off configurations (circulator, bank), the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI |
-| mk/ | make rules for the co-simulation, the gate-level controller, the layout, the model at every corner, the crossed corners and the screen calibration |
+| mk/ | make rules for the co-simulation, the gate-level controller, the layout, the model at every corner, the crossed corners, the screen calibration and the bond sweep |
 | tests/ | tests of measure/ and model/, their cases, the planted faults and the screen's calibration parts |
 | doc/ | the datasheet, design review, design failures, the model, layout and controller notes, run times, the screen calibration and the plots |

@@ -271,41 +271,42 @@ and 30% long and with the coupling off (doc/bond_sweep.rst).
 ## CPU time
 
 .ci/run times each `signoff run` with `/usr/bin/time` and prints `doc/run_times.py` after it.
-In the clean-clone CI of commit 049cec9 on this 8-core machine, `signoff run
-signoff/circulator.toml` took 222.1 CPU-min (user and system time of every process) in
-33.6 min of wall time, and signoff/bank.toml 0.9 CPU-min, 223.0 CPU-min in all. The whole of
-.ci/run took 2119 s.
+In the clean-clone CI of commit e979b07 (the same circuit and figures as commit 049cec9) on
+this 8-core machine, `signoff run signoff/circulator.toml` took 210.9 CPU-min (user and
+system time of every process) in 32.4 min of wall time, and signoff/bank.toml 0.7 CPU-min,
+211.6 CPU-min in all. The whole of .ci/run took 2041 s. The CI of commit 049cec9 took 223.0
+CPU-min in 2119 s on the same machine.
 
 The aim is 200 CPU-min on the slowest machine of this kind that we have seen, where
 sparams_tx at typical alone on an idle machine took 9.2 min. The yardstick on this machine,
 the same bench (10 ps step, the circuit of commit c2f796d) alone on the idle machine, took
 4.14 CPU-min (245.7 s user, 2.5 s system), so this machine is 2.22 times faster and the aim
-here is 90 CPU-min. This CI's 223.0 CPU-min would be about 495 CPU-min on the slow machine,
-about 250 minutes on two cores, far past CI's 120. The present sparams_tx (5 ps step, drives
+here is 90 CPU-min. This CI's 211.6 CPU-min would be about 470 CPU-min on the slow machine,
+about 235 minutes on two cores, far past CI's 120. The present sparams_tx (5 ps step, drives
 four periods longer) alone on the idle machine took 7.07 CPU-min (420.7 s user, 3.4 s
 system), 71% more than the yardstick, because the restored isolation needs the finer step
 and longer settling (doc/run_time.rst). The overrun and its cause stand in signoff/pending
 (cpu_time).
 
-Each run's time below is its wall time in the CI of commit 049cec9, from the deck (or
+Each run's time below is its wall time in the CI of commit e979b07, from the deck (or
 command) being written to its last file. Eight runs shared the machine, so these are longer
-than the CPU time of a run alone and add to 223.0 min.
+than the CPU time of a run alone and add to 211.0 min.
 
 | Bench | Runs (min) | Sum (min) |
 |---|---|---|
-| sparams_tx | typical 6.5, slow_hot 6.0, slow_cold 6.2, fast_cold 7.0, samples 1 to 6: 6.7, 7.2, 7.0, 7.1, 7.0, 7.4 | 68.1 |
-| phase_gen, controller as gates | typical 4.5, slow_hot 3.9, slow_cold 4.1, fast_cold 4.4, samples 1 to 6: 3.9, 3.8, 4.0, 4.2, 4.4, 4.7 | 41.9 |
-| quiet, controller as gates | typical 8.6, slow_hot 8.6, slow_cold 8.5, fast_cold 9.4 | 35.1 |
-| test_mode | typical 8.7, slow_hot 7.2, slow_cold 8.3, fast_cold 9.0 | 33.2 |
-| sparams_ant | typical 6.0, slow_hot 5.9, slow_cold 5.8, fast_cold 6.6 | 24.3 |
-| model (three decks and the solution) | typical 5.2, under its planted fault 4.4 | 9.6 |
-| div2_margin | slow_hot 3.5, slow_cold 3.5 | 7.0 |
-| flow (OpenROAD, one thread) | 1.4 | 1.4 |
-| detector | four corners 0.2 to 0.3, under its planted fault 0.3 each | 2.3 |
+| sparams_tx | typical 7.2, slow_hot 6.7, slow_cold 6.9, fast_cold 7.9, samples 1 to 6: 7.0, 7.4, 7.0, 7.2, 7.0, 6.8 | 71.1 |
+| phase_gen, controller as gates | typical 3.6, slow_hot 3.5, slow_cold 3.5, fast_cold 3.8, samples 1 to 6: 3.6, 3.8, 3.6, 3.7, 3.8, 3.4 | 36.3 |
+| quiet, controller as gates | typical 8.2, slow_hot 7.6, slow_cold 7.0, fast_cold 7.8 | 30.6 |
+| test_mode | typical 7.2, slow_hot 6.1, slow_cold 6.7, fast_cold 7.7 | 27.7 |
+| sparams_ant | typical 6.5, slow_hot 6.3, slow_cold 6.4, fast_cold 7.3 | 26.5 |
+| model (three decks and the solution) | typical 4.3, under its planted fault 5.1 | 9.4 |
+| div2_margin | slow_hot 2.9, slow_cold 2.8 | 5.7 |
+| flow (OpenROAD, one thread) | 1.3 | 1.3 |
+| detector | four corners 0.2 to 0.3, under its planted fault 0.3 each | 2.2 |
 | logic | 0.1, under its planted fault 0.1 | 0.2 |
 | pin_cap | typical 0.0 | 0.0 |
 | bank_paths (signoff/bank.toml) | four corners 0.0 each | 0.1 |
-| all | 48 runs of the circulator and 4 of the bank | 223.1 |
+| all | 48 runs of the circulator and 4 of the bank | 211.1 |
 
 Every run uses the KLU solver (`method=gear klu`). With the controller as about 900 more
 transistors, quiet took 14.1 min with Sparse and 4.1 min with KLU, with the same figures to
